@@ -27,21 +27,21 @@ def test_missing_figure_fails():
 
 def test_garbled_table_fails(tmp_path):
     table = tmp_path / "logic.txt"
-    table.write_text("0 0 0 1\n1e-9 0.5 1e-9 x\n")
+    table.write_text("0 0 1\n1e-9 0.5 x\n")
     with pytest.raises(RecordError):
         read_table(table, ["smp", "valid"])
 
 
 def test_short_row_fails(tmp_path):
     table = tmp_path / "logic.txt"
-    table.write_text("0 0 0 1\n1e-9 0.5\n")
+    table.write_text("0 0 1\n1e-9 0.5\n")
     with pytest.raises(RecordError):
         read_table(table, ["smp", "valid"])
 
 
 def test_table_columns(tmp_path):
     table = tmp_path / "logic.txt"
-    table.write_text("0 0 0 1\n1e-9 0.5 1e-9 0\n")
+    table.write_text("0 0 1\n1e-9 0.5 0\n")
     read = read_table(table, ["smp", "valid"])
     assert read["time"] == [0.0, 1e-9]
     assert read["valid"] == [1.0, 0.0]

@@ -51,7 +51,7 @@ def need(figures, name):
 
 
 def read_table(path, columns):
-    """Read a wrdata table whose columns are (time, value) pairs, and return {name: values} plus time."""
+    """Read a wrdata table written with wr_singlescale (time, then one column a vector), as {name: values}."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} does not exist")
@@ -63,12 +63,12 @@ def read_table(path, columns):
             values = [float(word) for word in line.split()]
         except ValueError:
             raise RecordError(f"{path}:{number}: unreadable line") from None
-        if len(values) != 2 * len(columns):
-            raise RecordError(f"{path}:{number}: {len(values)} numbers where {2 * len(columns)} were expected")
+        if len(values) != 1 + len(columns):
+            raise RecordError(f"{path}:{number}: {len(values)} numbers where {1 + len(columns)} were expected")
         rows.append(values)
     if len(rows) < 2:
         raise RecordError(f"{path} holds no waveform")
     table = {"time": [row[0] for row in rows]}
     for index, name in enumerate(columns):
-        table[name] = [row[2 * index + 1] for row in rows]
+        table[name] = [row[index + 1] for row in rows]
     return table
