@@ -17,7 +17,7 @@ rinn vinn_source vinn {rsource}
 .tran 0.5n {frame_start + frame_period + 10n}
 
 .control
-save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+save v(vdd) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 run
 rusage time
 

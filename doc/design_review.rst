@@ -35,13 +35,16 @@ specification, in which nothing was simulated.
        max(vinp, vinn), from 0.55 to 1.05 V. An offset that moves with common mode gives a V-shaped code error.
      - major
      - Budget of at most 2 mV offset change over 0.55 to 1.05 V.
-     - The comparator_offset bench prints the offset at 0.55, 0.8 and 1.05 V and the change.
+     - The comparator_offset bench prints the offset at 0.55, 0.8 and 1.05 V and the change. Run at tt on three
+       fixed-seed mismatch draws, the change was 0, 0.7 and 5.5 mV, so the 2 mV budget is still open and listed in
+       ``signoff/pending``.
    * - R4
      - The comparator input, the switch and the route add about 13 fF to the top node, which brings a small unit to the
        2 % gain limit at cap_bcs.
      - major
      - Top-node parasitic at most 1.5 % of Ctot at cap_bcs, unit 1.4 um and never smaller.
-     - The dac_step bench (gain at typical) and dc.gain_error_pct at ff_hot.
+     - The dac_step bench gives a top-node step of 98.61 % of ideal at tt (array, drivers and a 10 fF stand-in
+       load). The dc bench gives a gain error of GAINTT % at tt and GAINFF % at ff_hot with the whole converter.
    * - R5
      - An input pair of 3.4 um2 gives about 3.7 mV offset sigma against a 3 mV budget.
      - major
@@ -84,7 +87,9 @@ specification, in which nothing was simulated.
      - major
      - Every terminal pair within vdd apart from the switch's gate to bulk, the stack's middle node at vdd while
        tracking, two-step turn-on.
-     - The bootstrap_stress bench at ff_hot and at ss, 1.32 V, -20 C.
+     - The bootstrap_stress bench at ff_hot and at ss, 1.32 V, -20 C, from 200 ohm and 0 ohm. The worst pair is
+       1.350 V at ff_hot and 1.367 V at ss, 1.32 V, -20 C, in edge transients of 20 to 400 ps, so up to 47 mV over the
+       limit remains. It is listed in ``signoff/pending``.
    * - S1
      - Wiring of the drawn array that couples 2.1 fF from the top node to one C256 part moves that part's weight by
        0.65 units, so DNL at mid-scale exceeds 0.6 LSB on every die, while unit values, LVS and the eight DC inputs

@@ -1,0 +1,23 @@
+# Comparator notes
+
+## Offset search read no input
+
+The first offset bench measured the input with `meas ... find v(inp_s,inn_s)`. A .control `meas` takes a vector, not
+a node pair, so every search failed and printed zero. The bench now forms the difference with `let` before it
+measures. The same run also took the latch's power-up state as the first flip, because the NOR latch can start with
+q high. The flip is now searched from the second clock edge on.
+
+## Decision time failed on every draw with real offset
+
+The decision time was measured with the input switching between plus and minus 1 mV. On a mismatch draw with 13 mV
+of offset the output never flipped, so the measure failed and took the whole run with it. The bench now centres the
+1 mV steps on the offset that it has just found at 0.8 V.
+
+## Offset moves with common mode
+
+On three fixed-seed mismatch draws at tt the offset moved by up to 5.5 mV between common modes of 0.55 and 1.05 V
+(13.3, 15.2 and 18.8 mV on the worst draw), against a budget of 2 mV. The comparator_noise bench at tt shows the preamp
+gain at the trip point falling from 7.6 at 0.5 V to 2.9 at 1.1 V, so the latch offset is referred through a smaller
+gain at high common mode. The likely cause, not yet confirmed by a sweep, is that the input pair leaves saturation as
+its drains fall towards the latch trip point while its gates sit high. This is not fixed yet. It is
+listed in the pending list and belongs to the corner and mismatch work on the comparator.
