@@ -22,8 +22,8 @@ specification, in which nothing was simulated.
      - blocking
      - A kit inverter (sg13g2_inv_1) drives each sar_driver, so ctl high puts the part at vref and reset leaves every
        plate at vss.
-     - The dac_step bench (C256 raised moves the top node up by 0.5 V times the attenuation) and the dc bench, whose
-       eight inputs include both signs near mid-scale.
+     - The dac_step bench (C256 raised moves the top node up by 0.5 V times the attenuation, 98.61 % of 0.5 V at tt)
+       and the zero bench, in which 0 V differential converts to 511 at tt.
    * - R2
      - A model that knows only capacitor sigma, noise and distortion differs from the transistors by 3.5 LSB rms at
        1.2 % gain error, and by 1.5 LSB with a 3 mV offset.
@@ -44,7 +44,7 @@ specification, in which nothing was simulated.
      - major
      - Top-node parasitic at most 1.5 % of Ctot at cap_bcs, unit 1.4 um and never smaller.
      - The dac_step bench gives a top-node step of 98.61 % of ideal at tt (array, drivers and a 10 fF stand-in
-       load). The dc bench gives a gain error of GAINTT % at tt and GAINFF % at ff_hot with the whole converter.
+       load). The dc bench gives a gain error of 1.71 % at tt and 1.70 % at ff_hot with the whole converter.
    * - R5
      - An input pair of 3.4 um2 gives about 3.7 mV offset sigma against a 3 mV budget.
      - major
@@ -60,7 +60,9 @@ specification, in which nothing was simulated.
      - major
      - No kit buffers, one kit cell input on each comparator output, about 250 devices, at most 20 CPU minutes a
        full transient at ss_cold.
-     - The dc and sine benches print ``cpu_seconds``. Recorded figures are in the README.
+     - The dc and sine benches print ``cpu_seconds``. With eight full transients sharing 8 cores in one
+       ``signoff run``, a dc run took 150 CPU seconds at tt and 147 at ss_cold, and the whole spec check 183 s of
+       wall time. ``minutes`` is set to 10 for the full transients, four times the measured run.
    * - R8
      - A 2.0 V peak-to-peak sine clips at 1.2 % gain error.
      - blocking
@@ -81,7 +83,7 @@ specification, in which nothing was simulated.
      - major
      - Reset is a hold (smp, cmp_clk and drivers low), and the sequencer resumes at cycle 15.
      - The dc bench starts with the boot capacitors discharged and the top plates at 0 V and vdd, and counts the
-       first conversion.
+       first conversion, which converts 0.875 V to 967 at tt. The Icarus reset test is not built yet.
    * - R11
      - The bootstrapped switch at ff, 1.32 V and 85 C puts up to 2.2 V across some devices.
      - major

@@ -1,7 +1,5 @@
 """Figures of the DC full transient"""
 
-import sys
-
 from . import records
 from .frames import codes_at_valid, reversals
 from .linearity import best_fit, ideal_code
@@ -45,8 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (records.RecordError, ValueError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        sys.exit(1)
+    records.run(main)

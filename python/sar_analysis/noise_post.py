@@ -1,7 +1,5 @@
 """Comparator noise from the frozen-evaluation .noise run"""
 
-import sys
-
 from . import records
 from .noise import integrated_sigma, worst
 
@@ -31,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (records.RecordError, ValueError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        sys.exit(1)
+    records.run(main)

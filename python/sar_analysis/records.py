@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -72,3 +73,12 @@ def read_table(path, columns):
     for index, name in enumerate(columns):
         table[name] = [row[index + 1] for row in rows]
     return table
+
+
+def run(main):
+    """Run a post script's main, and exit non-zero with the reason when its record is missing or unreadable."""
+    try:
+        main()
+    except (RecordError, ValueError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

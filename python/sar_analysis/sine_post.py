@@ -43,8 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (records.RecordError, ValueError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        sys.exit(1)
+    records.run(main)

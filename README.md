@@ -26,12 +26,30 @@ listed in `signoff/pending`.
 ## Results at typical
 
 Every figure below comes from the schematic (no figure comes from the model or a layout yet), at tt, 1.2 V and 27 C
-unless the run says otherwise. Each names the bench that made it, run with
-`signoff sim signoff/sar_adc.toml BENCH --corner CORNER`.
+unless the run says otherwise. Each names the bench that made it, in a whole
+`signoff run signoff/sar_adc.toml` or in `signoff sim signoff/sar_adc.toml BENCH --corner CORNER` for the benches that
+no row uses.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| conversions of the eight DC inputs | RESULT | 8 | dc, tt |
+| conversions of the eight DC inputs, first after reset included | 8 at tt, ss_cold and ff_hot | at least 8 | dc |
+| comparator input-referred noise, an estimate from .noise | 322 uV rms at tt, 398 at ff_hot, worst at 1.1 V common mode | at most 450 | comparator_noise |
+| largest distance from the best-fit line, eight DC inputs | 0.40 LSB at tt, 0.46 at ff_hot | at most 2 | dc |
+| gain error, untrimmed | 1.71 % at tt, 1.70 at ff_hot | within 2 % | dc |
+| offset, untrimmed | 0 LSB at tt, -0.125 at ff_hot | within 6 LSB | dc |
+| linearity and offset on two fixed-seed mismatch draws | 0.58 and 2.67 LSB, offset 2.63 and 10.25 LSB (missed) | 2 LSB, 6 LSB | dc, tt samples 1 and 2 |
+| sine error, eight samples at 0.95 MHz, 0.96 V peak differential | 0.50 LSB | at most 1.5 | sine, tt |
+| core power from vdd and vref, without the controller | 13.8 uW from vdd and 1.6 uW from vref | total at most 120 (controller not counted yet) | dc, tt |
+| CRS reversals in the eight conversions | 40 | | dc, tt |
+| code at 0 V differential input | 511 | 511 or 512 | zero, tt |
+| top-node step of C256 against ideal | 98.61 % | | dac_step, tt |
+| comparator offset change over 0.55 to 1.05 V common mode | below 0.1 mV nominal; 5.5, 0 and 0.7 mV on three mismatch draws (missed) | at most 2 mV | comparator_offset, tt |
+| comparator decision time at 1 mV beyond its offset | 7.1 ns | at most 8 ns at ss_cold | comparator_offset, tt |
+| worst terminal pair of the bootstrap devices | 1.350 V at ff_hot, 1.367 V at ss, 1.32 V, -20 C (missed) | at most 1.32 V | bootstrap_stress |
+| CPU time of one full transient, eight runs sharing 8 cores | 150 s at tt, 147 s at ss_cold | at most 20 minutes at ss_cold | dc |
+
+The rows marked missed, the power row and every part not built yet are listed in `signoff/pending` with their reasons.
+`doc/conversion_read.md` shows two conversions read step by step from the dc bench, CRS reversals included.
 
 ## Blocks
 

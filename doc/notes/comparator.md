@@ -21,3 +21,11 @@ gain at the trip point falling from 7.6 at 0.5 V to 2.9 at 1.1 V, so the latch o
 gain at high common mode. The likely cause, not yet confirmed by a sweep, is that the input pair leaves saturation as
 its drains fall towards the latch trip point while its gates sit high. This is not fixed yet. It is
 listed in the pending list and belongs to the corner and mismatch work on the comparator.
+
+Attempt 1 (not adopted): larger latch devices (inputs M13 and M14 2 um by 0.5 um, cross-coupled NMOS 1.5 um by
+0.3 um, cross-coupled PMOS 2 um by 0.3 um), run in a copy of the project on the same three draws at tt. The worst draw
+fell from 13.3, 15.2 and 18.8 mV to 2.3, 2.4 and 7.8 mV at 0.55, 0.8 and 1.05 V, so the latch is the larger share of
+the offset at low common mode, but the change over common mode stayed at 5.5 mV. The stronger latch inputs also moved
+the trip point down to about 0.48 V, the decision time at 1 mV grew from 7.1 to 10.2 ns, and the noise bench failed
+at 0.5 V because the latch never regenerated within its window. The next attempt must raise the preamp gain at high
+common mode rather than the latch area alone.
