@@ -60,14 +60,10 @@ save v(smp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cod
 run
 rusage time
 
-* write the logic record on an even grid for the post script
-linearize v(smp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(ctl_p0) v(ctl_p1) v(ctl_p2) v(ctl_p3) v(ctl_p4) v(ctl_p5) v(ctl_p6) v(ctl_p7) v(ctl_p8) v(ctl_p9) v(ctl_p10) v(ctl_p11) v(ctl_p12) v(ctl_p13) v(ctl_p14) v(ctl_p15) v(ctl_p16) v(ctl_p17) v(ctl_p18) v(ctl_p19) v(ctl_p20) v(ctl_p21) v(ctl_p22) v(ctl_p23) v(ctl_n0) v(ctl_n1) v(ctl_n2) v(ctl_n3) v(ctl_n4) v(ctl_n5) v(ctl_n6) v(ctl_n7) v(ctl_n8) v(ctl_n9) v(ctl_n10) v(ctl_n11) v(ctl_n12) v(ctl_n13) v(ctl_n14) v(ctl_n15) v(ctl_n16) v(ctl_n17) v(ctl_n18) v(ctl_n19) v(ctl_n20) v(ctl_n21) v(ctl_n22) v(ctl_n23)
+* write the logic record on an even grid for the post script, and the top plates for a step-by-step read
+linearize v(smp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(cmp_clk) v(cmp_p) v(xadc.top_p) v(xadc.top_n) v(ctl_p0) v(ctl_p1) v(ctl_p2) v(ctl_p3) v(ctl_p4) v(ctl_p5) v(ctl_p6) v(ctl_p7) v(ctl_p8) v(ctl_p9) v(ctl_p10) v(ctl_p11) v(ctl_p12) v(ctl_p13) v(ctl_p14) v(ctl_p15) v(ctl_p16) v(ctl_p17) v(ctl_p18) v(ctl_p19) v(ctl_p20) v(ctl_p21) v(ctl_p22) v(ctl_p23) v(ctl_n0) v(ctl_n1) v(ctl_n2) v(ctl_n3) v(ctl_n4) v(ctl_n5) v(ctl_n6) v(ctl_n7) v(ctl_n8) v(ctl_n9) v(ctl_n10) v(ctl_n11) v(ctl_n12) v(ctl_n13) v(ctl_n14) v(ctl_n15) v(ctl_n16) v(ctl_n17) v(ctl_n18) v(ctl_n19) v(ctl_n20) v(ctl_n21) v(ctl_n22) v(ctl_n23)
 set wr_singlescale
 wrdata dc_logic.txt v(smp) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(ctl_p0) v(ctl_p1) v(ctl_p2) v(ctl_p3) v(ctl_p4) v(ctl_p5) v(ctl_p6) v(ctl_p7) v(ctl_p8) v(ctl_p9) v(ctl_p10) v(ctl_p11) v(ctl_p12) v(ctl_p13) v(ctl_p14) v(ctl_p15) v(ctl_p16) v(ctl_p17) v(ctl_p18) v(ctl_p19) v(ctl_p20) v(ctl_p21) v(ctl_p22) v(ctl_p23) v(ctl_n0) v(ctl_n1) v(ctl_n2) v(ctl_n3) v(ctl_n4) v(ctl_n5) v(ctl_n6) v(ctl_n7) v(ctl_n8) v(ctl_n9) v(ctl_n10) v(ctl_n11) v(ctl_n12) v(ctl_n13) v(ctl_n14) v(ctl_n15) v(ctl_n16) v(ctl_n17) v(ctl_n18) v(ctl_n19) v(ctl_n20) v(ctl_n21) v(ctl_n22) v(ctl_n23)
-
-* write the top plates for a step-by-step read of any frame (python3 -m sar_analysis.steps)
-setplot tran1
-linearize v(smp) v(cmp_clk) v(cmp_p) v(xadc.top_p) v(xadc.top_n) v(ctl_p0) v(ctl_p1) v(ctl_p2) v(ctl_p3) v(ctl_p4) v(ctl_p5) v(ctl_p6) v(ctl_p7) v(ctl_p8) v(ctl_p9) v(ctl_p10) v(ctl_p11) v(ctl_p12) v(ctl_p13) v(ctl_p14) v(ctl_p15) v(ctl_p16) v(ctl_p17) v(ctl_p18) v(ctl_p19) v(ctl_p20) v(ctl_p21) v(ctl_p22) v(ctl_p23) v(ctl_n0) v(ctl_n1) v(ctl_n2) v(ctl_n3) v(ctl_n4) v(ctl_n5) v(ctl_n6) v(ctl_n7) v(ctl_n8) v(ctl_n9) v(ctl_n10) v(ctl_n11) v(ctl_n12) v(ctl_n13) v(ctl_n14) v(ctl_n15) v(ctl_n16) v(ctl_n17) v(ctl_n18) v(ctl_n19) v(ctl_n20) v(ctl_n21) v(ctl_n22) v(ctl_n23)
 wrdata dc_steps.txt v(smp) v(cmp_clk) v(cmp_p) v(xadc.top_p) v(xadc.top_n) v(ctl_p0) v(ctl_p1) v(ctl_p2) v(ctl_p3) v(ctl_p4) v(ctl_p5) v(ctl_p6) v(ctl_p7) v(ctl_p8) v(ctl_p9) v(ctl_p10) v(ctl_p11) v(ctl_p12) v(ctl_p13) v(ctl_p14) v(ctl_p15) v(ctl_p16) v(ctl_p17) v(ctl_p18) v(ctl_p19) v(ctl_p20) v(ctl_p21) v(ctl_p22) v(ctl_p23) v(ctl_n0) v(ctl_n1) v(ctl_n2) v(ctl_n3) v(ctl_n4) v(ctl_n5) v(ctl_n6) v(ctl_n7) v(ctl_n8) v(ctl_n9) v(ctl_n10) v(ctl_n11) v(ctl_n12) v(ctl_n13) v(ctl_n14) v(ctl_n15) v(ctl_n16) v(ctl_n17) v(ctl_n18) v(ctl_n19) v(ctl_n20) v(ctl_n21) v(ctl_n22) v(ctl_n23)
 
 * stop here, because batch mode would run the analysis again

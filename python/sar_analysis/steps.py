@@ -9,6 +9,7 @@ from .frames import value_at
 WEIGHTS = [1, 2, 4, 8, 16, 32, 64, 1, 1, 2, 4, 8, 16, 32, 64, 1, 1, 2, 4, 8, 16, 32, 64, 128]
 COLUMNS = ["smp", "cmp_clk", "cmp_p", "top_p", "top_n", *CTL]
 DECISIONS = 10
+CLOCK_PERIOD = 31.25e-9
 FIRST_DECISION_CYCLE = 5
 
 
@@ -57,11 +58,11 @@ def main():
     print(f"reading frame {frame} of {path}")
     print("| step | decision | parts moved | top step (LSB) | weight moved (units) |")
     print("|---|---|---|---|---|")
-    for number, step in enumerate(read_steps(table, supply, start, 31.25e-9, frame), 1):
+    steps = read_steps(table, supply, start, CLOCK_PERIOD, frame)
+    for number, step in enumerate(steps, 1):
         parts = " ".join(f"{side}{index}{'+' if direction > 0 else '-'}" for side, index, direction in step["moved"])
         print(f"| {number} | {'p' if step['decision'] else 'n'} higher | {parts or 'none'} | {step['step_lsb']:.2f} | {step['weight']} |")
-    wrong = [number for number, step in enumerate(read_steps(table, supply, start, 31.25e-9, frame), 1) if not step["toward_zero"]]
-    print(f"steps_away_from_zero = {len(wrong)}")
+    print(f"steps_away_from_zero = {sum(not step['toward_zero'] for step in steps)}")
 
 
 if __name__ == "__main__":
