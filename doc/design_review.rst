@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand (headroom, range,
-stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run). Each finding
-below names the failing case, its severity, the fix now in the design, and the test or run that covers it. Findings
-R1 to R11 come from the first review of the plan. S1 and S2 come from a second review of the plan and the
-specification, in which nothing was simulated.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it (headroom, range, stability
+and start-up at the worst corner, the logic's sequences, the CPU time of the longest run). Each finding below names
+the failing case, its severity, the fix now in the design, and the test or run that covers it. Every figure in the
+table comes from the schematic, in the bench that its row names. Findings R1 to R11 come from the first review of the
+plan. S1 and S2 come from a second review of the plan and the specification, in which nothing was simulated.
 
 .. list-table::
    :header-rows: 1

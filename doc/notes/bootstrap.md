@@ -1,5 +1,7 @@
 # Bootstrap notes
 
+Every figure in these notes comes from the schematic, in transients of one switch a side with the array load.
+
 The switch turns on in two steps. When smp rises, Mlink connects boot_top to the gate while Mbottom_clamp still holds
 boot_bottom at vss, so the gate first charges to about vdd. About a nanosecond later the clamp releases and the weak
 Mbottom_in lifts boot_bottom to vin, which raises the gate to about vin plus 0.9 vdd. When smp falls, boot_bottom is

@@ -1,11 +1,14 @@
 # Comparator notes
 
+Every figure in these notes comes from the schematic, in the comparator_offset and comparator_noise benches at tt.
+
 ## Offset search read no input
 
 The first offset bench measured the input with `meas ... find v(inp_s,inn_s)`. A .control `meas` takes a vector, not
 a node pair, so every search failed and printed zero. The bench now forms the difference with `let` before it
 measures. The same run also took the latch's power-up state as the first flip, because the NOR latch can start with
-q high. The flip is now searched from the second clock edge on.
+q high. The flip is now searched from the second clock edge on. The change over common mode was also wrong on a draw whose
+offsets all exceeded 1 mV, because the running minimum started at 1 mV. It now starts far outside any offset.
 
 ## Decision time failed on every draw with real offset
 
