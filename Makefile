@@ -10,18 +10,30 @@ LEAVES := sar_bootstrap sar_driver sar_preamp sar_latch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COSIM := build/cosim/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+SEQUENCE_TB := build/tb/sar_ctrl_sequence.vvp
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all netlists cosim sim test pytest signoff records clean
+.PHONY: all netlists cosim check-sequence sim test pytest signoff crossings clean
 
 all: netlists cosim
 
 netlists: $(NETLISTS)
 
 # netlist each xschem leaf with the PDK's rc file
+# xschem writes a leaf's parameters on its .subckt line only where it expands the leaf's symbol, so a leaf with a
+# symbol is netlisted below a one-instance wrapper and its own .subckt block is kept. xschem exits non-zero there
+# because the wrapper leaves the pins open, so the block itself is checked instead.
 build/xschem/%.spice: xschem/%.sch
-	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $<
+	@mkdir -p $(@D)/wrap $(HOME)/.xschem
+	@if [ -f xschem/$*.sym ]; then \
+	  printf 'v {xschem version=3.4.7 file_version=1.2}\nC {$*.sym} 0 0 0 0 {name=x1}\n' > $(@D)/wrap/$*_wrap.sch; \
+	  echo "xschem: netlisting $* through its symbol"; \
+	  XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
+	    -o $(CURDIR)/build/xschem/wrap $(CURDIR)/$(@D)/wrap/$*_wrap.sch > /dev/null; \
+	  awk '/^\.subckt $* /{keep=1} keep{print} keep && /^\.ends/{exit}' $(@D)/wrap/$*_wrap.spice > $@; \
+	else \
+	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $<; \
+	fi
 	@test -s $@
 
 cosim: $(COSIM)
@@ -34,6 +46,14 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen sar_ctrl_cosim.v sar_ctrl.v > vlnggen.log 2>&1
 	@test -s $@ || (tail -20 build/cosim/vlnggen.log; false)
 
+# convert every mid-code input of the controller against an ideal array in Icarus
+check-sequence: $(SEQUENCE_TB)
+	vvp -n $<
+
+$(SEQUENCE_TB): rtl/sar_ctrl.sv rtl/tb/sar_ctrl_sequence_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 # run the main transient at typical and print the codes
 sim: all
 	signoff sim $(CONFIG) dc --corner tt
@@ -43,8 +63,27 @@ pytest:
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/sar_cdac.toml
 
-test: all pytest signoff
+# run the shortest bench of each block and the dc bench at the crossings of the ranges, outside CI
+CROSSING_BENCHES := dac_step comparator_offset bootstrap_stress dc
+CROSSINGS := ss_1v32 ff_1v08 ss_passives_fast ff_passives_slow
+crossings: all
+	$(MAKE) $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log))
+	@cat $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log)) | grep -E '^[a-z_]+ [a-z_0-9]+[:,]|^row '
+
+# each run has its own folder, so that runs of one bench can go side by side
+crossing_args = $(if $(filter ss_1v32,$(1)),$(CONFIG) $(2) --corner ss_cold --at vdd=1.32,\
+  $(if $(filter ff_1v08,$(1)),$(CONFIG) $(2) --corner ff_hot --at vdd=1.08,sweeps/crossings.toml $(2) --corner $(1)))
+build/crossings/%.log: FORCE
+	@mkdir -p $(@D)
+	@echo "crossings: $(basename $*) at $(subst .,,$(suffix $*))"
+	signoff sim $(call crossing_args,$(subst .,,$(suffix $*)),$(basename $*)) --samples 0 -j 1 \
+	  --out build/crossings/$* > $@ 2>&1 || (tail -5 $@; false)
+
+FORCE:
+
+test: all check-sequence pytest signoff
 	@echo "Pending rows:"
 	@cat signoff/pending
 

@@ -1,4 +1,4 @@
-bootstrap_stress: device voltages and tracking of sar_bootstrap
+bootstrap_stress: device voltages, tracking and power of sar_bootstrap
 
 * set frame timing and input
 .param tclk=31.25n tstart=31.25n frame=500n
@@ -29,9 +29,9 @@ Rinn vinn_source vinn {rsource}
 xdut_p vdd vss smp vinp outp sar_bootstrap
 xdut_n vdd vss smp vinn outn sar_bootstrap
 
-* load each top plate with its array and parasitics
-xarray_p outp vss cap_cmim w=31.6u l=31.6u
-xarray_n outn vss cap_cmim w=31.6u l=31.6u
+* load each top plate with its 2.1 pF array and parasitics
+xarray_p outp vss cap_cmim w=36.2u l=36.2u
+xarray_n outn vss cap_cmim w=36.2u l=36.2u
 Cpar_p outp vss 13f
 Cpar_n outn vss 13f
 
@@ -49,40 +49,18 @@ Bpull_p outp vss I = v(window)*(v(outp) - v(target_p))/1k
 Bpull_n outn vss I = v(window)*(v(outn) - v(target_n))/1k
 
 .control
-define span(a, b) vecmax(abs(a - b))
 define larger(a, b) (a + b + abs(a - b))/2
 
-* list the terminals of every device of xdut_p
-set devices = ( minv_n minv_p mclamp_p mclamp_n mclamp_delay mswitch mbottom_in mbottom_clamp mcharge mlink mlink_off mlink_hold mlink_on mstack_top mstack_bottom mstack_hold )
-set drains = ( xdut_p.smp_b xdut_p.smp_b xdut_p.clamp xdut_p.clamp xdut_p.clamp_tail outp vinp xdut_p.boot_bottom vdd xdut_p.gate xdut_p.link xdut_p.link xdut_p.link xdut_p.gate xdut_p.stack xdut_p.stack )
-set gates = ( smp smp smp smp vdd xdut_p.gate xdut_p.gate xdut_p.clamp xdut_p.gate xdut_p.link xdut_p.stack xdut_p.gate smp vdd xdut_p.smp_b xdut_p.smp_b )
-set sources = ( vss vdd vdd xdut_p.clamp_tail vss vinp xdut_p.boot_bottom vss xdut_p.boot_top xdut_p.boot_top vdd xdut_p.boot_bottom xdut_p.boot_bottom xdut_p.stack vss vdd )
+* keep every node, because the post script checks every device of both cells
+save all
 
-save vdd vss smp vinp vinn outp outn vvdd#branch xdut_p.smp_b xdut_p.clamp xdut_p.clamp_tail xdut_p.gate
-+ xdut_p.boot_top xdut_p.boot_bottom xdut_p.link xdut_p.stack
-
-* run from 200 ohm, then from 0 ohm
+* run two frames of the sine from 200 ohm, then from 0 ohm
 foreach rs 200 1m
   alterparam rsource=$rs
   reset
   tran 0.1n 1.04u
+  write stress_$rs
   echo "run from rsource $rs done"
-
-  * find the worst pair voltages of each device
-  let vgs = vector(16)
-  let vgd = vector(16)
-  let vds = vector(16)
-  let i = 0
-  foreach name $devices
-    let k = i + 1
-    set d = $drains[$&k]
-    set g = $gates[$&k]
-    set s = $sources[$&k]
-    let vgs[i] = span(v($g), v($s))
-    let vgd[i] = span(v($g), v($d))
-    let vds[i] = span(v($d), v($s))
-    let i = i + 1
-  end
 
   * measure the tracking error at both falling edges of smp
   meas tran supply find v(vdd) at=1n
@@ -101,47 +79,46 @@ foreach rs 200 1m
     let track = larger(track, larger(at_p, at_n))
   end
 
-  * average the supply power per side over the second frame
+  * average the supply power of both switches over the second frame
   meas tran charge integ vvdd#branch from=531.25n to=1031.25n
-  let power = -supply*charge/500n/2
+  let power = -supply*charge/500n
 end
 
-* report the worst of both runs
-let wgs = larger(tran1.vgs, tran2.vgs)
-let wgd = larger(tran1.vgd, tran2.vgd)
-let wds = larger(tran1.vds, tran2.vds)
-set gs = _vgs_v
-set gd = _vgd_v
-set ds = _vds_v
-let i = 0
-foreach name $devices
-  let x = wgs[i]
-  if x > 1.2
-    echo "$name$gs = $&x"
-  end
-  let x = wgd[i]
-  if x > 1.2
-    echo "$name$gd = $&x"
-  end
-  let x = wds[i]
-  if x > 1.2
-    echo "$name$ds = $&x"
-  end
-  let i = i + 1
+* track the input extremes, 0.05 V and 1.05 V, from the far rails
+* The tail of the settling, from 4 mV to 4 mV/e^2 of the source voltage, gives
+* the time constant (200 ohm + Ron)(Ctot + Cp).
+alterparam rsource=200
+alterparam amplitude=0.5
+alterparam fin=1
+reset
+tran 0.1n 190n
+let settle_p = abs(v(outp) - v(vinp_source))
+let settle_n = abs(v(outn) - v(vinn_source))
+let start_p = 0
+let stop_p = 0
+let start_n = 0
+let stop_n = 0
+meas tran start_p when settle_p=4m fall=last
+meas tran stop_p when settle_p=0.541m fall=last
+meas tran start_n when settle_n=4m fall=last
+meas tran stop_n when settle_n=0.541m fall=last
+let tau_p = (stop_p - start_p)/2
+let tau_n = (stop_n - start_n)/2
+if (start_p < 31n) | (stop_n < 31n) | (start_n < 31n) | (stop_p < 31n)
+  echo "error: the settling tail was not found"
 end
-let worst_vgs_v = vecmax(wgs)
-let worst_vgd_v = vecmax(wgd)
-let worst_vds_v = vecmax(wds)
-let worst = larger(worst_vgs_v, larger(worst_vgd_v, worst_vds_v))
-let over_vdd_mv = 1e3*(worst - tran2.supply)
+meas tran end_p find settle_p at=187n
+meas tran end_n find settle_n at=187n
+
+* report the tracking figures of both runs
 let track_error_mv = 1e3*larger(tran1.track, tran2.track)
 let power_uw = 1e6*tran1.power
-echo "worst_vgs_v = $&worst_vgs_v"
-echo "worst_vgd_v = $&worst_vgd_v"
-echo "worst_vds_v = $&worst_vds_v"
-echo "over_vdd_mv = $&over_vdd_mv"
+let tau_ns = 1e9*larger(tau_p, tau_n)
+let settled_error_mv = 1e3*larger(end_p, end_n)
 echo "track_error_mv = $&track_error_mv"
 echo "power_uw = $&power_uw"
+echo "tau_ns = $&tau_ns"
+echo "settled_error_mv = $&settled_error_mv"
 rusage time
 quit
 .endc

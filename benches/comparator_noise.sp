@@ -8,9 +8,9 @@ comparator noise in the frozen evaluation state
 .option method=gear reltol=1e-4 sparse
 
 * parameters
-.param vcm=0.8
+.param vcm=0.55
 .param vd=1m
-.param vlatch=0.8
+.param vlatch=0.7
 
 * sources
 vsupply vdd 0 {vdd}
@@ -23,8 +23,8 @@ vinp inp_s 0 pwl(0 {vcm-vd/2} 20n {vcm-vd/2} 20.5n {vcm+vd/2})
 vinn inn_s 0 pwl(0 {vcm+vd/2} 20n {vcm+vd/2} 20.5n {vcm-vd/2})
 rinp inp_s inp 200
 rinn inn_s inn 200
-xarrayp inp 0 cap_cmim w=31.6u l=31.6u
-xarrayn inn 0 cap_cmim w=31.6u l=31.6u
+xarrayp inp 0 cap_cmim w=36.2u l=36.2u
+xarrayn inn 0 cap_cmim w=36.2u l=36.2u
 
 * device under test
 xdut vdd 0 clk inp inn outp outn sar_comparator
@@ -72,7 +72,7 @@ let latchrms = 0
 let cmv = 0
 let supply = 0
 
-foreach tag 050 080 110
+foreach tag 050 055 060
   let const.cmv = $tag/100
   alterparam vcm = $&cmv
   reset
@@ -103,8 +103,10 @@ foreach tag 050 080 110
   delete all
 
   * find the lift that holds the frozen outputs at mid-integration
+  * A lift at the top of the range means the frozen state was never reached, so its
+  * density is left unprinted and the post script fails on the missing figure.
   let const.lo = 0
-  let const.hi = 1.5
+  let const.hi = 3
   let const.step = 0
   while step < 24
     let const.x = (lo+hi)/2
@@ -137,7 +139,9 @@ foreach tag 050 080 110
   echo trip_cm$tag = $&trip
   echo gain_cm$tag = $&gain
   echo lift_cm$tag = $&x
-  echo density_cm$tag = $&density
+  if x < 2.99
+    echo density_cm$tag = $&density
+  end
   echo tint_cm$tag = $&tint
   echo latch_cm$tag = $&latchrms
 end

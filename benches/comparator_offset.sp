@@ -1,4 +1,4 @@
-comparator offset and decision time
+comparator offset, decision time and input capacitance
 
 * include
 .include ../spice/sar_comparator.spice
@@ -6,30 +6,26 @@ comparator offset and decision time
 * options
 .option method=gear reltol=1e-4
 
-* parameters
-.param period=31.25n
-.param vcm=0.8
-.param center=0
-.param span=40m
-.param cycles=40
-.param tramp={2n+cycles*period}
-
 * sources
 vsupply vdd 0 {vdd}
-vclock clk0 0 pulse(0 {vdd} 2n 100p 100p 15.5n {period})
+vclock clk0 0 pulse(0 {vdd} 2n 100p 100p 15.5n 31.25n)
 xclk1 clk1 clk0 vdd 0 sg13g2_inv_1
 xclk2 clk clk1 vdd 0 sg13g2_inv_1
 
-* The differential input ramps from center-span/2 to center+span/2 over the cycles.
-vinp inp_s 0 pwl(0 {vcm+center/2-span/4} 2n {vcm+center/2-span/4} {tramp} {vcm+center/2+span/4})
-vinn inn_s 0 pwl(0 {vcm-center/2+span/4} 2n {vcm-center/2+span/4} {tramp} {vcm-center/2-span/4})
+* Both inputs are PWL sources, so the search and the decision run rewrite their points with alter.
+vinp inp_s 0 pwl(0 0.55 1u 0.55) ac 1
+vinn inn_s 0 pwl(0 0.55 1u 0.55)
 rinp inp_s inp 200
 rinn inn_s inn 200
-xarrayp inp 0 cap_cmim w=31.6u l=31.6u
-xarrayn inn 0 cap_cmim w=31.6u l=31.6u
+xarrayp inp 0 cap_cmim w=36.2u l=36.2u
+xarrayn inn 0 cap_cmim w=36.2u l=36.2u
 
 * device under test
-xdut vdd 0 clk inp inn outp outn sar_comparator
+* vprobe is an ammeter for the input capacitance, 0 V in every analysis. The comparator
+* has its own supply, so its power leaves out the clock driver and the supply of the loads.
+vprobe inp inpdut 0
+vcomparator vddcomparator 0 {vdd}
+xdut vddcomparator 0 clk inpdut inn outp outn sar_comparator
 xloadp loadp outp vdd 0 sg13g2_inv_1
 xloadn loadn outn vdd 0 sg13g2_inv_1
 
@@ -37,17 +33,17 @@ xloadn loadn outn vdd 0 sg13g2_inv_1
 .control
 let supply = 0
 let half = 0
-let first = 0
-let settled = 0
-let edge = 0
-let coarse = 0
-let fine = 0
-let step = 0
 let cmv = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let vp = 0
+let vn = 0
+let step = 0
 let offset = 0
 let offsetmin = 1e3
 let offsetmax = -1e3
-let offset080 = 0
+let offset050 = 0
 let vhigh = 0
 let vlow = 0
 let inplow = 0
@@ -56,68 +52,72 @@ let innlow = 0
 let innhigh = 0
 let tend = 0
 
-foreach tag 055 080 105
+* input capacitance in reset
+* At time zero the clock source is low, so the operating point is the reset state.
+foreach tag 050 060
   let const.cmv = $tag/100
+  alter vinp pwl = [ 0 $&cmv 1u $&cmv ]
+  alter vinn pwl = [ 0 $&cmv 1u $&cmv ]
+  ac lin 1 1meg 1meg
+  let cin = 1e15*abs(imag(i(vprobe)))/(2*pi*1e6*abs(real(v(inp))))
+  echo cin_ff_cm$tag = $&cin
+  destroy all
+end
 
-  * coarse ramp, 1 mV a cycle
-  alterparam vcm = $&cmv
-  alterparam center = 0
-  alterparam span = 40m
-  alterparam cycles = 40
-  reset
-  save clk vdd outp inp_s inn_s
-  let const.tend = 2n + 41*31.25n
-  tran 20p $&tend
-  let const.supply = v(vdd)[0]
-  let const.half = supply/2
-  meas tran tfirst when v(clk)=$&half rise=1
-  let const.first = tfirst
-  let const.settled = first + 31.25n
-  meas tran tflip when v(outp)=$&half rise=1 from=$&settled
-  let const.edge = first + 31.25n*floor((tflip-first)/31.25n)
-  let vdiff = v(inp_s) - v(inn_s)
-  meas tran vflip find vdiff at=$&edge
-  let const.coarse = vflip - 0.5m
-
-  * fine ramp, 0.1 mV a cycle around the coarse result
-  alterparam center = $&coarse
-  alterparam span = 3m
-  alterparam cycles = 30
-  reset
-  save clk vdd outp inp_s inn_s
-  let const.tend = 2n + 31*31.25n
-  tran 20p $&tend
-  meas tran tflip when v(outp)=$&half rise=1 from=$&settled
-  let const.edge = first + 31.25n*floor((tflip-first)/31.25n)
-  let vdiff = v(inp_s) - v(inn_s)
-  meas tran vflip find vdiff at=$&edge
-  let const.offset = 1000*(vflip - 0.05m)
+* offset at each common mode
+* Bisect the differential input over +-32 mV. Each trial is two evaluations with the
+* trial input, and the decision is read late in the second one.
+foreach tag 050 055 060
+  let const.cmv = $tag/100
+  let const.lo = -32m
+  let const.hi = 32m
+  let const.step = 0
+  while step < 13
+    let const.mid = (lo + hi)/2
+    let const.vp = cmv + mid/2
+    let const.vn = cmv - mid/2
+    alter vinp pwl = [ 0 $&vp 1u $&vp ]
+    alter vinn pwl = [ 0 $&vn 1u $&vn ]
+    save clk vdd outp
+    tran 20p 48.5n
+    let const.supply = v(vdd)[0]
+    let const.half = supply/2
+    let last = length(v(outp)) - 1
+    if v(outp)[last] > half
+      let const.hi = mid
+    else
+      let const.lo = mid
+    end
+    destroy all
+    let const.step = step + 1
+  end
+  let const.offset = 1000*(lo + hi)/2
   if offset < offsetmin
     let const.offsetmin = offset
   end
   if offset > offsetmax
     let const.offsetmax = offset
   end
-  if abs(cmv - 0.8) < 1m
-    let const.offset080 = offset
+  if abs(cmv - 0.5) < 1m
+    let const.offset050 = offset
   end
   echo offset_mv_cm$tag = $&offset
 end
 let offsetchange = offsetmax - offsetmin
 echo offset_change_mv = $&offsetchange
 
-* decision time at 1 mV beyond the offset at 0.8 V, the input changing sign every cycle
-alterparam vcm = 0.8
-reset
-save clk vdd outp outn
-let const.vhigh = (offset080/1000 + 1m)/2
-let const.vlow = (offset080/1000 - 1m)/2
-let const.inplow = 0.8 + vlow
-let const.inphigh = 0.8 + vhigh
-let const.innlow = 0.8 - vhigh
-let const.innhigh = 0.8 - vlow
-alter vinp pwl = [ 0 $&inplow 64.5n $&inplow 65n $&inphigh 95.75n $&inphigh 96.25n $&inplow 130n $&inplow ]
-alter vinn pwl = [ 0 $&innhigh 64.5n $&innhigh 65n $&innlow 95.75n $&innlow 96.25n $&innhigh 130n $&innhigh ]
+* decision time at 1 mV beyond the offset at 0.5 V
+* The input changes sign in the middle of each reset half cycle, where the controller
+* moves the array, so each evaluation starts from a settled input.
+let const.vhigh = (offset050/1000 + 1m)/2
+let const.vlow = (offset050/1000 - 1m)/2
+let const.inplow = 0.5 + vlow
+let const.inphigh = 0.5 + vhigh
+let const.innlow = 0.5 - vhigh
+let const.innhigh = 0.5 - vlow
+alter vinp pwl = [ 0 $&inplow 56n $&inplow 56.5n $&inphigh 87.25n $&inphigh 87.75n $&inplow 130n $&inplow ]
+alter vinn pwl = [ 0 $&innhigh 56n $&innhigh 56.5n $&innlow 87.25n $&innlow 87.75n $&innhigh 130n $&innhigh ]
+save clk outp outn i(vcomparator)
 tran 20p 130n
 meas tran tup when v(clk)=$&half rise=3
 meas tran trise when v(outp)=$&half rise=1 from=$&tup
@@ -128,6 +128,19 @@ if tfall-tdown > trise-tup
   let decision = 1e9*(tfall-tdown)
 end
 echo decision_ns = $&decision
+
+* power over a frame of ten evaluations and six idle cycles
+* Two whole cycles from the third clock edge give the energy of one evaluation, and
+* the end of the reset before it gives the idle current.
+let const.tend = tup + 62.5n
+meas tran charge integ i(vcomparator) from=$&tup to=$&tend
+meas tran idlecharge integ i(vcomparator) from=59n to=64n
+let energy = -supply*charge/2
+let idle = -supply*idlecharge/5n
+let power = 1e6*(10*energy + 6*31.25n*idle)/500n
+let energypj = 1e12*energy
+echo energy_pj = $&energypj
+echo power_uw = $&power
 rusage time
 quit
 .endc

@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 and start-up at the worst corner, the logic's sequences, the CPU time of the longest run). Each finding below names
 the failing case, its severity, the fix now in the design, and the test or run that covers it. Every figure in the
 table comes from the schematic, in the bench that its row names. Findings R1 to R11 come from the first review of the
-plan. S1 and S2 come from a second review of the plan and the specification, in which nothing was simulated.
+plan. S1 and S2 come from a second review of the plan and the specification, in which nothing was simulated. L1 to L8
+come from a review of the first landing, read from its netlists, waveforms and CI run, with added runs of the
+comparator and of the crossings. H1 to H3 come from a review of the split-capacitor switching that replaced the
+first landing's monotonic scheme.
 
 .. list-table::
    :header-rows: 1
@@ -35,21 +38,22 @@ plan. S1 and S2 come from a second review of the plan and the specification, in 
        max(vinp, vinn), from 0.55 to 1.05 V. An offset that moves with common mode gives a V-shaped code error.
      - major
      - Budget of at most 2 mV offset change over 0.55 to 1.05 V.
-     - The comparator_offset bench prints the offset at 0.55, 0.8 and 1.05 V and the change. Run at tt on three
-       fixed-seed mismatch draws, the change was 0, 0.7 and 5.5 mV, so the 2 mV budget is still open and listed in
-       ``signoff/pending``.
+     - Superseded by L1: the split-capacitor switching keeps the comparator at 0.5 to 0.6 V. The comparator_offset
+       bench prints the change over that range, at most 0.53 mV on 30 fixed seeds at tt.
    * - R4
      - The comparator input, the switch and the route add about 13 fF to the top node, which brings a small unit to the
        2 % gain limit at cap_bcs.
      - major
      - Top-node parasitic at most 1.5 % of Ctot at cap_bcs, unit 1.4 um and never smaller.
-     - The dac_step bench gives a top-node step of 98.61 % of ideal at tt (array, drivers and a 10 fF stand-in
-       load). The dc bench gives a gain error of 1.71 % at tt and 1.70 % at ff_hot with the whole converter.
+     - The dac_step bench, now with the real switch and comparator on the top node, gives a top-node parasitic of
+       1.41 % of Ctot at tt and 1.42 % at ff_hot with 1.6 um units. The dc bench gives a gain error of 1.41 % at
+       tt and 1.41 % at ff_hot with the whole converter.
    * - R5
      - An input pair of 3.4 um2 gives about 3.7 mV offset sigma against a 3 mV budget.
      - major
      - Offset budget of 3.5 mV, input pair near 4 um2.
-     - A 30-seed offset run outside CI, not run yet (listed in ``signoff/pending``).
+     - The 30-seed comparator_offset run at tt outside CI, recorded with every seed in the comparator notes: sigma
+       3.31, 3.36 and 3.42 mV at 0.5, 0.55 and 0.6 V.
    * - R6
      - 77 ungated flops at 32 MHz draw 60 to 95 uW, most of the 120 uW power row.
      - major
@@ -60,9 +64,9 @@ plan. S1 and S2 come from a second review of the plan and the specification, in 
      - major
      - No kit buffers, one kit cell input on each comparator output, about 250 devices, at most 20 CPU minutes a
        full transient at ss_cold.
-     - The dc and sine benches print ``cpu_seconds``. With eight full transients sharing 8 cores in one
-       ``signoff run``, a dc run took 150 CPU seconds at tt and 147 at ss_cold, and the whole spec check 183 s of
-       wall time. ``minutes`` is set to 10 for the full transients, four times the measured run.
+     - The dc and sine benches print ``cpu_seconds``. With about 420 PSP devices and eight full transients sharing 8
+       cores in one ``signoff run``, a dc run took 799 CPU seconds at tt and 827 at ss_cold. ``minutes``
+       is set to 15 for the full transients, about three times the measured run.
    * - R8
      - A 2.0 V peak-to-peak sine clips at 1.2 % gain error.
      - blocking
@@ -81,23 +85,24 @@ plan. S1 and S2 come from a second review of the plan and the specification, in 
      - A reset that keeps the switches tracking never recharges the boot capacitors, so the first conversion after a
        long reset takes a stale sample.
      - major
-     - Reset is a hold (smp, cmp_clk and drivers low), and the sequencer resumes at cycle 15.
-     - The dc bench starts with the boot capacitors discharged and the top plates at 0 V and vdd, and counts the
-       first conversion, which converts 0.875 V to 967 at tt. The Icarus reset test is not built yet.
+     - Reset is a hold (smp and cmp_clk low, every driver in the sampling state, see H1), and the sequencer resumes
+       at cycle 15.
+     - Every full transient starts with the boot capacitors discharged and the top plates at 0 V and vdd, and the dc
+       bench counts the first conversion, which converts 0.875 V to 966 at tt. The Icarus reset test is not built
+       yet.
    * - R11
      - The bootstrapped switch at ff, 1.32 V and 85 C puts up to 2.2 V across some devices.
      - major
      - Every terminal pair within vdd apart from the switch's gate to bulk, the stack's middle node at vdd while
        tracking, two-step turn-on.
-     - The bootstrap_stress bench at ff_hot and at ss, 1.32 V, -20 C, from 200 ohm and 0 ohm. The worst pair is
-       1.350 V at ff_hot and 1.367 V at ss, 1.32 V, -20 C, in edge transients of 20 to 400 ps, so up to 47 mV over the
-       limit remains. It is listed in ``signoff/pending``.
+     - The bootstrap_stress bench at ff_hot and at ss, 1.32 V, -20 C, from 200 ohm and 0 ohm, over every device and
+       terminal pair of the cell. See L5 for the figures.
    * - S1
      - Wiring of the drawn array that couples 2.1 fF from the top node to one C256 part moves that part's weight by
        0.65 units, so DNL at mid-scale exceeds 0.6 LSB on every die, while unit values, LVS and the eight DC inputs
        all pass.
      - major
-     - The model will take all 24 part weights of each side, measured on the extracted array with coupling, as its
+     - The model will take all 43 part weights of each side, measured on the extracted array with coupling, as its
        nominal weights, and add the mismatch draws to them.
      - Not built yet (array layout and model). The case is listed in ``signoff/pending``.
    * - S2
@@ -107,3 +112,75 @@ plan. S1 and S2 come from a second review of the plan and the specification, in 
      - The flow will constrain cmp_p and cmp_n to arrive 8 ns after the falling clock edge plus the cmp_clk delay, and
        bound clock-to-dac delay so that the array keeps its settling time.
      - Not built yet (flow). The case is listed in ``signoff/pending``.
+   * - L1
+     - With monotonic switching the last decisions sat at max(vinp, vinn), up to 1.05 V, where the preamp left
+       saturation: its gain fell to 0.18 at ff, 85 C, 1.08 V, the noise estimate reached 5,273 uV, the offset moved by
+       more than 2 mV on 14 of 30 seeds, and one mismatch draw lost a conversion.
+     - blocking
+     - Split-capacitor switching: C2 to C256 split into a-halves at vref and b-halves at vss, one half on each side
+       moving in opposite directions at every step, CRS reversing the binary parts of the C128 and C256 halves.
+     - The dc bench prints ``cm_spread_mv`` and ``cm_from_input_mv``: a spread of 2.07 to 2.44 mV over the 80 decisions of each run, and at most 2.42 mV from the input common mode, at tt, ss_cold, ff_hot and on four mismatch draws. ``make check-sequence`` converts all 1024
+       mid-code inputs at 0.5, 0.55 and 0.6 V with the common mode within 0.977 mV. The dc mismatch rows at four seeds
+       and the crossings (see the crossings notes).
+   * - L2
+     - Comparator offset sigma 5.5 to 7.6 mV on 30 seeds against 3.5 mV, mostly from latch devices of 0.13 to
+       0.3 um2.
+     - major
+     - Latch devices of 0.5 um2, input pair of 4 um2 in four fingers, referred through a preamp gain of 5.8 to 7.6
+       at 0.5 to 0.6 V.
+     - The 30-seed comparator_offset run (sigma 3.31 to 3.42 mV) and dc_offset_mismatch at four seeds (-1.625 to 0.875 LSB).
+   * - L3
+     - Decision time 8.4 ns at ss_cold at 0.8 V, over the 8 ns budget, and slower at 0.5 V.
+     - major
+     - Preamp tail 0.7 um by 0.5 um, latch capacitors removed, narrow latch tail.
+     - comparator_offset ``decision_ns`` at 0.5 V: 4.79 ns at ss_cold and 4.73 ns at ss, 1.32 V, -20 C.
+   * - L4
+     - Gain error 1.71 % with 1.4 um units, over the 1.5 % top-node budget.
+     - major
+     - Unit 1.6 um. The new switch adds about 1.1 fF instead of about 5 fF.
+     - dac_step ``top_parasitic_pct`` 1.42 % at ff_hot and dc ``gain_error_pct`` 1.41 % at ff_hot, schematic with
+       estimated array wiring. The extracted array is not drawn yet.
+   * - L5
+     - bootstrap_stress found terminal pairs at 1.350 V at ff_hot and 1.367 V at ss, 1.32 V, -20 C.
+     - major
+     - Internal rail 70 to 110 mV below vdd for the switch's logic and boot capacitor, a PMOS-only smp input,
+       isolated p-wells for the devices whose bulk must follow boot_bottom or the stack node, and a three-step turn-on.
+     - bootstrap_stress: every pair of every device at least 18 mV below vdd, except the switch, 0.10 mV above vdd
+       at ff_hot and 0.16 mV at ss, 1.32 V, -20 C while the bench holds a top plate at exactly vdd. Listed in
+       ``signoff/pending`` with three attempts in the bootstrap notes.
+   * - L6
+     - The sine bench had no defined start, so its operating point fell back to a transient one.
+     - minor
+     - Every full transient includes the same starting state (boot capacitors discharged, top plates at the rails).
+     - The sine run at tt (error 0.45 LSB) with no operating-point fallback in its log.
+   * - L7
+     - One full transient took 80 to 150 CPU seconds, far below the 35 minutes feared.
+     - change
+     - The dc mismatch rows take four seeds.
+     - ``cpu_seconds`` in every dc and sine log (see R7).
+   * - L8
+     - The comparator benches stepped the common mode up to 1.1 V, beyond the input range.
+     - minor
+     - comparator_noise and comparator_offset run at 0.5, 0.55 and 0.6 V.
+     - comparator_noise at every corner (worst 280 uV rms at ff_hot).
+   * - H1
+     - Reset put every driver low, which is no longer the sampling state, so a reset in mid-conversion at -0.875 V
+       took top_p to -0.39 V and put 1.7 V across the comparator's input device.
+     - major
+     - Reset, standby and the hold cycle after reset keep every driver in the sampling state.
+     - ``make check-sequence`` (reset after the fifth decision puts every dac bit in the sampling state at once) and
+       reset_stress: across a reset entered in the fifth decision at -1.0 V and held for 400 ns, the top plates
+       return to their samples and the next conversion runs. The input pair reaches 1.338 V from drain to source at
+       ff_hot at the end of every evaluation (three attempts in the comparator notes), and 1.431 V from gate to drain
+       at ss, 1.32 V, -20 C, where a top plate dips to -0.12 V on a later tracking edge. Both are listed in
+       ``signoff/pending``.
+   * - H2
+     - The plan still called the unit 1.4 um in places.
+     - minor
+     - The unit is 1.6 um throughout.
+     - ``tools/gen_cdac.py`` and dc ``gain_error_pct`` at ff_hot.
+   * - H3
+     - The blocks table counted 48 drivers.
+     - minor
+     - 86 drivers, each sized for its part, and 86 kit inverters.
+     - ``cpu_seconds`` of the full transient (see R7).

@@ -1,4 +1,4 @@
-// SAR controller with correlated reversed switching
+// SAR controller with split-capacitor CRS switching
 
 module sar_ctrl (
     input  logic        clk,
@@ -7,8 +7,8 @@ module sar_ctrl (
     input  logic        cmp_n,
     output logic        smp,
     output logic        cmp_clk,
-    output logic [23:0] dac_p,
-    output logic [23:0] dac_n,
+    output logic [42:0] dac_p,
+    output logic [42:0] dac_n,
     output logic [9:0]  code,
     output logic        valid
 );
@@ -18,100 +18,106 @@ module sar_ctrl (
   localparam int LAST_DECIDE  = 14;
   localparam int HOLD         = 15;
 
-  // dac index of each part
-  localparam int C128_LOW = 7;
-  localparam int C128_TOP = 14;
-  localparam int C256_LOW = 15;
-  localparam int C256_TOP = 23;
+  // dac index of each group
+  localparam int C1    = 0;
+  localparam int C2A   = 1;
+  localparam int C2B   = 2;
+  localparam int C128A = 13;
+  localparam int C128B = 20;
+  localparam int C256A = 27;
+  localparam int C256B = 35;
+
+  // a-halves and their parts at vref, the rest at vss
+  localparam logic [42:0] SAMPLE = {8'h00, 8'hff, 7'h00, 7'h7f, 13'b0_1010_1010_1010};
 
   logic [3:0]  cycle;
   logic [3:0]  cycle_next;
   logic        window;
-  logic [9:0]  decisions;
+  logic [8:0]  decisions;
   logic [3:0]  shift;
-  logic        raised_128_p, raised_128_n;
-  logic        raised_256_p, raised_256_n;
-
-  logic [23:0] step_p, step_n;
-  logic        step_128_p, step_128_n;
-  logic        step_256_p, step_256_n;
   logic        decision;
+  logic [42:0] p_high_p, p_high_n, n_high_p, n_high_n;
+  logic [42:0] step_p, step_n;
 
   // cmp_n only confirms the latch; the decision is cmp_p
   assign decision = cmp_p;
 
   assign cycle_next = cycle + 4'd1;
 
-  // weight of the step that follows decision (cycle - 4): 2^shift
+  // weight of the step that follows decision (cycle - 4): 2^shift units
   assign shift = 4'(LAST_DECIDE - 1) - cycle;
 
-  // Return the index of the part of weight 2^s inside a split capacitor
-  // whose lowest part sits at base, or -1 when that part is already at vss.
-  function automatic int split_part(input logic [23:0] dac, input int base, input int s);
-    int index;
-    if (s == 0) begin
-      if (dac[base + 1]) index = base + 1;
-      else if (dac[base]) index = base;
-      else index = -1;
-    end else begin
-      index = base + s + 1;
-      if (!dac[index]) index = -1;
+  // Pick the part of 2^size units in the split half at base that has moved
+  // away from its sampling state, as a one-hot mask. Of the two one-unit
+  // parts, the one at the lower index is taken first.
+  function automatic logic [42:0] moved_part(input logic [42:0] dac, input int base, input int parts,
+                                             input int size, input logic moved);
+    logic [42:0] mask;
+    mask = '0;
+    if (size == 0) begin
+      if (dac[base] == moved) mask[base] = 1'b1;
+      else if (dac[base+1] == moved) mask[base+1] = 1'b1;
+    end else if (size + 1 < parts && dac[base+size+1] == moved) begin
+      mask[base+size+1] = 1'b1;
     end
-    return index;
+    return mask;
   endfunction
 
-  // Raise the fresh capacitor of weight 2^s on one side
-  function automatic logic [23:0] raise_fresh(input logic [23:0] dac, input int s);
-    logic [23:0] result;
-    result = dac;
-    if (s == 8) result[C256_TOP:C256_LOW] = '1;
-    else if (s == 7) result[C128_TOP:C128_LOW] = '1;
-    else result[s] = 1'b1;
-    return result;
+  // Pick the a-half or the b-half of C(2^exponent) with every part
+  function automatic logic [42:0] fresh_half(input int exponent, input logic b_half);
+    logic [42:0] mask;
+    mask = '0;
+    if (exponent == 8) begin
+      if (b_half) mask[C256B+7:C256B] = '1;
+      else        mask[C256B-1:C256A] = '1;
+    end else if (exponent == 7) begin
+      if (b_half) mask[C256A-1:C128B] = '1;
+      else        mask[C128B-1:C128A] = '1;
+    end else begin
+      mask[2*exponent-1+int'(b_half)] = 1'b1;
+    end
+    return mask;
   endfunction
 
-  // Choose the next step: reverse on the higher side, else raise the lower side
-  always_comb begin
-    logic [23:0] high_dac, low_dac;
-    logic        high_128, high_256;
-    int          from_128, from_256, lowered;
+  // Move the higher side down and the lower side up by one step. The C128
+  // parts moved after the C256 parts, so they are reversed first, and in the
+  // one-unit step C2 goes before both.
+  function automatic logic [85:0] next_step(input logic [42:0] high, input logic [42:0] low,
+                                            input logic [3:0] exponent);
+    logic [42:0] lowered, raised;
+    int          size;
 
-    step_p = dac_p;
-    step_n = dac_n;
-    step_128_p = raised_128_p;
-    step_128_n = raised_128_n;
-    step_256_p = raised_256_p;
-    step_256_n = raised_256_n;
+    size = int'(exponent) - 1;
 
-    high_dac = decision ? dac_p : dac_n;
-    low_dac  = decision ? dac_n : dac_p;
-    high_128 = decision ? raised_128_p : raised_128_n;
-    high_256 = decision ? raised_256_p : raised_256_n;
+    if (exponent == 4'd0) begin
+      lowered = high & (43'(1) << C2B);
+      if (lowered == '0) lowered = moved_part(high, C128B, 7, 0, 1'b1);
+      if (lowered == '0) lowered = moved_part(high, C256B, 8, 0, 1'b1);
 
-    from_128 = high_128 && shift < 7 ? split_part(high_dac, C128_LOW, int'(shift)) : -1;
-    from_256 = high_256 && shift < 8 ? split_part(high_dac, C256_LOW, int'(shift)) : -1;
-
-    // C128 is always raised after C256, so it is the most recent when both qualify
-    lowered = from_128 >= 0 ? from_128 : from_256;
-
-    if (lowered >= 0) begin
-      high_dac[lowered] = 1'b0;
+      raised = ~low & (43'(1) << C2A);
+      if (raised == '0) raised = moved_part(low, C128A, 7, 0, 1'b0);
+      if (raised == '0) raised = moved_part(low, C256A, 8, 0, 1'b0);
+      if (raised == '0) raised = 43'(1) << C1;
+      if (lowered != '0) raised = '0;
     end else begin
-      low_dac = raise_fresh(low_dac, int'(shift));
+      lowered = moved_part(high, C128B, 7, size, 1'b1);
+      if (lowered == '0) lowered = moved_part(high, C256B, 8, size, 1'b1);
+      if (lowered == '0) lowered = fresh_half(int'(exponent), 1'b0);
+
+      raised = moved_part(low, C128A, 7, size, 1'b0);
+      if (raised == '0) raised = moved_part(low, C256A, 8, size, 1'b0);
+      if (raised == '0) raised = fresh_half(int'(exponent), 1'b1);
     end
 
-    if (decision) begin
-      step_p = high_dac;
-      step_n = low_dac;
-      if (lowered < 0 && shift == 4'd7) step_128_n = 1'b1;
-      if (lowered < 0 && shift == 4'd8) step_256_n = 1'b1;
-    end else begin
-      step_n = high_dac;
-      step_p = low_dac;
-      if (lowered < 0 && shift == 4'd7) step_128_p = 1'b1;
-      if (lowered < 0 && shift == 4'd8) step_256_p = 1'b1;
-    end
-  end
+    return {high & ~lowered, low | raised};
+  endfunction
+
+  // Work out both outcomes before the comparator fires, so that the late
+  // decision only drives the final multiplexer
+  assign {p_high_p, p_high_n} = next_step(dac_p, dac_n, shift);
+  assign {n_high_n, n_high_p} = next_step(dac_n, dac_p, shift);
+  assign step_p = decision ? p_high_p : n_high_p;
+  assign step_n = decision ? p_high_n : n_high_n;
 
   // Sequence the frame
   always_ff @(posedge clk or negedge rst_n) begin
@@ -129,34 +135,25 @@ module sar_ctrl (
   // The comparator evaluates while clk is low; window changes only while clk is high
   assign cmp_clk = ~clk & window;
 
-  // Take decisions and switch the array
+  // Reset and tracking keep the sampling state, so a reset in mid-conversion
+  // returns each top plate to its sampled input
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      dac_p        <= '0;
-      dac_n        <= '0;
-      raised_128_p <= 1'b0;
-      raised_128_n <= 1'b0;
-      raised_256_p <= 1'b0;
-      raised_256_n <= 1'b0;
-      decisions    <= '0;
+      dac_p <= SAMPLE;
+      dac_n <= SAMPLE;
     end else if (cycle == 4'(HOLD)) begin
-      dac_p        <= '0;
-      dac_n        <= '0;
-      raised_128_p <= 1'b0;
-      raised_128_n <= 1'b0;
-      raised_256_p <= 1'b0;
-      raised_256_n <= 1'b0;
-    end else if (cycle >= 4'(FIRST_DECIDE) && cycle <= 4'(LAST_DECIDE)) begin
-      decisions <= {decisions[8:0], decision};
-      if (cycle != 4'(LAST_DECIDE)) begin
-        dac_p        <= step_p;
-        dac_n        <= step_n;
-        raised_128_p <= step_128_p;
-        raised_128_n <= step_128_n;
-        raised_256_p <= step_256_p;
-        raised_256_n <= step_256_n;
-      end
+      dac_p <= SAMPLE;
+      dac_n <= SAMPLE;
+    end else if (cycle >= 4'(FIRST_DECIDE) && cycle < 4'(LAST_DECIDE)) begin
+      dac_p <= step_p;
+      dac_n <= step_n;
     end
+  end
+
+  // Collect the decisions
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) decisions <= '0;
+    else if (cycle >= 4'(FIRST_DECIDE) && cycle < 4'(LAST_DECIDE)) decisions <= {decisions[7:0], decision};
   end
 
   // Register the code once a frame
@@ -166,7 +163,7 @@ module sar_ctrl (
       valid <= 1'b0;
     end else begin
       valid <= cycle == 4'(LAST_DECIDE);
-      if (cycle == 4'(LAST_DECIDE)) code <= {decisions[8:0], decision};
+      if (cycle == 4'(LAST_DECIDE)) code <= {decisions, decision};
     end
   end
 

@@ -1,16 +1,18 @@
 // sar_ctrl for ngspice d_cosim
 
-// Pack the ports into one input vector and two output vectors, because
-// vlnggen reorders ports of different widths. The shim reads outputs with
-// 32-bit shifts, so no vector may be wider than 32 bits.
+// Pack the 99 outputs into four vectors of 24 or 25 bits. vlnggen reorders
+// ports of different Verilator classes, so every vector stays within 17 to 32
+// bits, and its shim reads each output with a 32-bit shift.
 module sar_ctrl_cosim (
     input  logic [3:0]  d_in,
-    output logic [30:0] d_out_upper,
-    output logic [29:0] d_out_lower
+    output logic [24:0] d_out_a,
+    output logic [24:0] d_out_b,
+    output logic [24:0] d_out_c,
+    output logic [23:0] d_out_d
 );
 
   logic        smp, cmp_clk, valid;
-  logic [23:0] dac_p, dac_n;
+  logic [42:0] dac_p, dac_n;
   logic [9:0]  code;
 
   sar_ctrl controller (
@@ -27,7 +29,6 @@ module sar_ctrl_cosim (
   );
 
   // Listed most significant bit first in the d_cosim instance
-  assign d_out_upper = {smp, cmp_clk, dac_p[23:0], dac_n[23:19]};
-  assign d_out_lower = {dac_n[18:0], code, valid};
+  assign {d_out_a, d_out_b, d_out_c, d_out_d} = {smp, cmp_clk, valid, code, dac_p, dac_n};
 
 endmodule

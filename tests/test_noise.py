@@ -40,7 +40,7 @@ def test_post_picks_each_common_mode():
         figures |= {f"density_{mode}": resistor_density(10e3, 27.0), f"tint_{mode}": t_int, f"latch_{mode}": 0.0}
     sigmas = noise_post.analyse(figures)
     assert sigmas["noise_uv_cm050"] == pytest.approx(288, abs=2)
-    assert sigmas["noise_uv_cm110"] == pytest.approx(144, abs=1)
+    assert sigmas["noise_uv_cm060"] == pytest.approx(144, abs=1)
 
 
 def test_post_fails_on_a_missing_figure():

@@ -22,15 +22,15 @@ C {ipin.sym} 60 0 0 0 {name=p3 lab=in}
 C {opin.sym} 300 0 0 0 {name=p4 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=M1
 l=0.13u
-w=2u
-ng=2
+w=\{wp\}
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M2
 l=0.13u
-w=1u
+w=\{wn\}
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -40,11 +40,9 @@ C {lab_pin.sym} 220 -160 0 0 {name=l1 lab=vref}
 C {lab_pin.sym} 260 -100 0 1 {name=l2 lab=vref}
 C {lab_pin.sym} 260 100 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 160 0 0 {name=l4 lab=vss}
-T {Raises the bottom plate to vref. About 1.5 kohm
-at ss, -20 C and 1.0 V of drive, so tau is 0.6 ns
-on the largest part (128 units, 410 fF).} 290 -150 0 0 0.25 0.25 {}
-T {Lowers the bottom plate to vss for reset and
-reversals. About 1.0 kohm at ss and -20 C.} 290 70 0 0 0.25 0.25 {}
-T {One size serves all 24 parts. Top-level netlisting
-writes no .subckt parameters, so the size can't be
-set per instance. The smaller parts only settle faster.} 40 220 0 0 0.25 0.25 {}
+T {Raises the bottom plate to vref. Width wp is set
+for each part, so its pull-up time constant into
+the part stays near 0.35 ns at ss, -20 C.} 290 -150 0 0 0.25 0.25 {}
+T {Lowers the bottom plate to vss for reversals.
+Width wn is set for each part, about half of wp,
+because the NMOS sees the full vdd of drive.} 290 70 0 0 0.25 0.25 {}

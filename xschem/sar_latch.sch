@@ -37,8 +37,8 @@ C {lab_pin.sym} 20 80 0 1 {name=l7 sel=true lab=clkb}
 C {lab_pin.sym} 20 50 0 1 {name=l8 sel=true lab=vdd}
 T {Local clock inverter for the tail.} -100 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M8
-l=0.4u
-w=1.2u
+l=0.13u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -48,12 +48,13 @@ C {lab_pin.sym} 320 -330 0 1 {name=l9 sel=true lab=vdd}
 C {lab_pin.sym} 280 -300 0 0 {name=l10 sel=true lab=clkb}
 C {lab_pin.sym} 320 -270 0 1 {name=l11 sel=true lab=tail}
 C {lab_pin.sym} 320 -300 0 1 {name=l12 sel=true lab=vdd}
-T {Second-stage tail. Its current against M13/M14
-sets the trip point, about 0.35 V below vdd.
-Long, so the current during integration stays near
-10 uA and the stage draws little power.} 350 -330 0 0 0.2 0.2 {}
+T {Second-stage tail. Narrow, so M13/M14 hold set and
+rst until the preamp outputs fall to 0.52 to 0.57 V,
+which gives the preamp its gain at the trip.
+It also limits the current that M13/M14 sink while
+the preamp integrates.} 350 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -150 0 0 {name=M9
-l=0.13u
+l=0.5u
 w=1u
 ng=1
 m=1
@@ -65,7 +66,7 @@ C {lab_pin.sym} 180 -150 0 0 {name=l14 sel=true lab=rst}
 C {lab_pin.sym} 220 -120 0 1 {name=l15 sel=true lab=set}
 C {lab_pin.sym} 220 -150 0 1 {name=l16 sel=true lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=M11
-l=0.13u
+l=0.5u
 w=1u
 ng=1
 m=1
@@ -77,7 +78,7 @@ C {lab_pin.sym} 380 -150 0 0 {name=l18 sel=true lab=set}
 C {lab_pin.sym} 420 -120 0 1 {name=l19 sel=true lab=rst}
 C {lab_pin.sym} 420 -150 0 1 {name=l20 sel=true lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M10
-l=0.13u
+l=0.5u
 w=1u
 ng=1
 m=1
@@ -89,7 +90,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l22 sel=true lab=rst}
 C {lab_pin.sym} 220 30 0 1 {name=l23 sel=true lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l24 sel=true lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M12
-l=0.13u
+l=0.5u
 w=1u
 ng=1
 m=1
@@ -100,11 +101,13 @@ C {lab_pin.sym} 420 -30 0 1 {name=l25 sel=true lab=rst}
 C {lab_pin.sym} 380 0 0 0 {name=l26 sel=true lab=set}
 C {lab_pin.sym} 420 30 0 1 {name=l27 sel=true lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l28 sel=true lab=vss}
-T {Cross-coupled pair, regenerates once
-M13/M14 release set and rst.} 480 -120 0 0 0.2 0.2 {}
+T {Cross-coupled pair, regenerates once M13/M14
+release set and rst. 0.5 um2 each, so their
+mismatch referred to the latch input stays a few
+mV. At 0.5 um length the length spread adds little.} 480 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=M13
 l=0.5u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -116,7 +119,7 @@ C {lab_pin.sym} 220 180 0 1 {name=l31 sel=true lab=vss}
 C {lab_pin.sym} 220 150 0 1 {name=l32 sel=true lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=M14
 l=0.5u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -128,26 +131,9 @@ C {lab_pin.sym} 420 180 0 1 {name=l35 sel=true lab=vss}
 C {lab_pin.sym} 420 150 0 1 {name=l36 sel=true lab=vss}
 T {Inputs. Hold set and rst low until the preamp outputs
 have fallen by the trip swing. The lower preamp output
-releases its side first, so inp above inn sets q.} 480 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C3
-model=cap_cmim
-w=6.2u
-l=6.2u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 1 {name=l37 sel=true lab=set}
-C {lab_pin.sym} 700 30 0 1 {name=l38 sel=true lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 850 0 0 0 {name=C4
-model=cap_cmim
-w=6.2u
-l=6.2u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 850 -30 0 1 {name=l39 sel=true lab=rst}
-C {lab_pin.sym} 850 30 0 1 {name=l40 sel=true lab=vss}
-T {About 59 fF on each latch node. They keep the
-latch noise, referred through the preamp gain,
-near 0.25 mV.} 650 70 0 0 0.2 0.2 {}
+releases its side first, so inp above inn sets q.
+0.5 um2 each: 5.5 mV sigma here is under 1 mV at the
+comparator input.} 480 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 0 {name=M15
 l=0.13u
 w=0.5u

@@ -35,13 +35,14 @@ C {lab_pin.sym} 420 -230 0 1 {name=l5 sel=true lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l6 sel=true lab=clk}
 C {lab_pin.sym} 420 -170 0 1 {name=l7 sel=true lab=outn}
 C {lab_pin.sym} 420 -200 0 1 {name=l8 sel=true lab=vdd}
-T {Precharge. Long and narrow, so its flicker and
-channel noise stay small where the noise bench
-biases it. Restores 60 fF in about 2 ns.} 60 -300 0 0 0.2 0.2 {}
+T {Precharge. Long and narrow, so its channel noise
+stays small where the noise bench biases it. Brings
+the outputs back to within 1 mV of vdd in 10 ns at
+ss_cold, inside the 15.6 ns reset.} 60 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1
-l=1u
-w=4u
-ng=2
+l=0.84u
+w=4.8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -51,9 +52,9 @@ C {lab_pin.sym} 80 0 0 0 {name=l10 sel=true lab=inp}
 C {lab_pin.sym} 120 30 0 1 {name=l11 sel=true lab=tail}
 C {lab_pin.sym} 120 0 0 1 {name=l12 sel=true lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2
-l=1u
-w=4u
-ng=2
+l=0.84u
+w=4.8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -63,11 +64,13 @@ C {lab_pin.sym} 380 0 0 0 {name=l14 sel=true lab=inn}
 C {lab_pin.sym} 420 30 0 1 {name=l15 sel=true lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l16 sel=true lab=vss}
 T {Input pair. 4 um2 each for 2.8 mV offset sigma.
-W/L 4 keeps the reset input capacitance near 7 fF
-and the pair near weak inversion for gm/Id.} 60 60 0 0 0.2 0.2 {}
+Four fingers of 1.2 um by 0.84 um keep the input
+capacitance in reset at 8.5 fF. W/L 5.7 holds the
+pair in moderate inversion at 0.5 to 0.6 V, so the
+gain at the latch trip is 5.8 to 7.6 over corners.} 60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 200 0 0 {name=M3
-l=2u
-w=0.3u
+l=0.5u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -77,8 +80,10 @@ C {lab_pin.sym} 270 170 0 1 {name=l17 sel=true lab=tail}
 C {lab_pin.sym} 230 200 0 0 {name=l18 sel=true lab=clk}
 C {lab_pin.sym} 270 230 0 1 {name=l19 sel=true lab=vss}
 C {lab_pin.sym} 270 200 0 1 {name=l20 sel=true lab=vss}
-T {Tail. Long, so it limits the current at high common
-mode and integration takes 3 to 5 ns at 0.8 V.} 300 200 0 0 0.2 0.2 {}
+T {Tail. Sets about 38 uA at tt and 26 uA at ss_cold,
+so integration to the latch trip takes 2.6 ns at 0.5 V
+(3.4 ns at ss_cold) and the pair stays at a low
+current density, where its gm/Id is high.} 300 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -50 0 0 {name=C1
 model=cap_cmim
 w=6.2u
@@ -95,5 +100,18 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 850 -80 0 1 {name=l23 sel=true lab=outn}
 C {lab_pin.sym} 850 -20 0 1 {name=l24 sel=true lab=vss}
-T {Integration capacitors, about 59 fF each.
-They set the preamp noise, about 0.2 mV rms.} 650 20 0 0 0.2 0.2 {}
+T {Integration capacitors, about 59 fF each, 80 % of
+the node. They set the preamp noise, 0.2 to 0.25 mV
+rms, and 40 % of the comparator's energy.} 650 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 350 0 0 {name=C3
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 250 320 0 1 {name=l25 sel=true lab=tail}
+C {lab_pin.sym} 250 380 0 1 {name=l26 sel=true lab=vss}
+T {Tail capacitor, about 31 fF. It halves the clock
+feedthrough of M3, which took the tail 67 mV below vss
+at the end of evaluation and put 1.35 V across the pair
+at ff, 85 C, 1.32 V.} 300 330 0 0 0.2 0.2 {}

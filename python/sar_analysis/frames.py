@@ -1,5 +1,6 @@
 """Conversion frames of a full transient"""
 
+from .parts import SAMPLED_HIGH
 from .records import RecordError
 
 THRESHOLD = 0.5
@@ -50,19 +51,30 @@ def codes_at_valid(table, supply, frame_start, frame_period, frames, read_delay=
     return codes
 
 
-def reversals(table, supply, ctl_names, settle=2e-9):
-    """Count control bits that fall while the switches hold, that is, CRS reversals.
+def reversals(table, supply, ctl_names, after, settle=2e-9):
+    """Count parts that move back to their sampling state while the switches hold, that is, CRS reversals.
 
-    Every bit also falls at the first tracking edge, together with smp; those are the frame's reset.
+    ctl_names maps each record column to its part's dac index. Edges before `after` (the reset) and edges together
+    with a rising smp (the frame's return to the sampling state) are not counted.
     """
     threshold = THRESHOLD * supply
     time, smp = table["time"], table["smp"]
     count = 0
-    for name in ctl_names:
-        for edge in falling_edges(time, table[name], threshold):
-            if edge + settle <= time[-1] and value_at(time, smp, edge + settle) < threshold:
+    for name, index in ctl_names.items():
+        edges = rising_edges(time, table[name], threshold) if index in SAMPLED_HIGH else falling_edges(time, table[name], threshold)
+        for edge in edges:
+            if edge > after and edge + settle <= time[-1] and value_at(time, smp, edge + settle) < threshold:
                 count += 1
     return count
+
+
+def decision_instants(frame_start, clock_period, frames, first_cycle=5, decisions=10, lead=0.5e-9):
+    """Times just before each evaluation starts, when the top plates have settled for the decision."""
+    return [
+        frame_start + (frame * 16 + first_cycle + k) * clock_period + clock_period / 2 - lead
+        for frame in range(frames)
+        for k in range(decisions)
+    ]
 
 
 def sample_times(table, supply):

@@ -3,7 +3,7 @@
 from . import records
 from .noise import integrated_sigma, worst
 
-COMMON_MODES = ["cm050", "cm080", "cm110"]
+COMMON_MODES = ["cm050", "cm055", "cm060"]
 
 
 def analyse(figures):

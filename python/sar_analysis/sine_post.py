@@ -27,7 +27,7 @@ def analyse(figures, table):
 def main():
     folder = records.run_folder()
     figures = records.read_figures(folder / "run.log")
-    table = records.read_table(folder / "sine_logic.txt", COLUMNS)
+    table = records.read_table(folder / "sine_record.txt", COLUMNS)
     try:
         codes, result = analyse(figures, table)
     except Clipped:

@@ -1,10 +1,12 @@
 # dibber-sar
 
 dibber-sar is a 10-bit, 2 MS/s differential SAR ADC for IHP SG13G2, built for the multiplexed readout of a sensor
-and imaging chip. It samples on the top plates of two split binary cap_cmim arrays through bootstrapped switches and
-resolves one bit per cycle of a 32 MHz clock with a dynamic comparator. After the first decision the controller
-reverses capacitors that were already switched, where one of the needed weight is available (correlated reversed
-switching, CRS), so that their mismatch errors cancel and the 1.4 um unit is set by kT/C, comparator noise and the
+and imaging chip. It samples on the top plates of two split-capacitor cap_cmim arrays through bootstrapped switches
+and resolves one bit per cycle of a 32 MHz clock with a dynamic comparator. Every capacitor above the unit is split
+into a half that starts at the 1.0 V reference and a half that starts at ground, and each step moves one half on each
+side in opposite directions, so the comparator's common mode stays at the input common mode through the conversion.
+After the first decision the controller moves back parts that an earlier step already switched (correlated reversed
+switching, CRS), so that their mismatch errors cancel and the 1.6 um unit is set by kT/C, comparator noise and the
 top-node parasitic rather than by matching. The analog blocks use 1.2 V sg13_lv devices, and the controller is
 synthesisable SystemVerilog for sg13g2_stdcell.
 
@@ -13,86 +15,123 @@ synthesisable SystemVerilog for sg13g2_stdcell.
                          |  sar_cdac p (512 units)  +--[sar_preamp]--[sar_latch]-- cmp_p, cmp_n --+
  vinn --[sar_bootstrap]--+-- top_n -----------------+                                              |
                          |  sar_cdac n (512 units)                                                 |
-                         +-- 2 x 24 sar_driver (vref/vss) <-- sg13g2_inv_1 <-- dac_p, dac_n <--[sar_ctrl]
+                         +-- 2 x 43 sar_driver (vref/vss) <-- sg13g2_inv_1 <-- dac_p, dac_n <--[sar_ctrl]
                              smp, cmp_clk <--------------------------------------------+   clk, rst_n in
                                                                                             code[9:0], valid out
 ```
 
-This is the first cut of the whole converter at the typical corner. Every analog block is transistors on the
-schematic with estimated wire loads, and the controller runs inside ngspice through d_cosim. Corners, mismatch, the
-drawn array, the real-number model and the controller's flow come next, and everything not met or not built yet is
-listed in `signoff/pending`.
+Every analog block is transistors on the schematic with estimated wire loads, and the controller runs inside ngspice
+through d_cosim. The converter meets every row that is built at tt, ss_cold and ff_hot and on four fixed-seed
+mismatch draws. The drawn array, the real-number model, the rest of the controller and its flow come next, and
+everything not met or not built yet is listed in `signoff/pending`.
 
-## Results at typical
+## Results
 
-Every figure below comes from the schematic (no figure comes from the model or a layout yet), at tt, 1.2 V and 27 C
-unless the run says otherwise. Each names the bench that made it, in a whole
-`signoff run signoff/sar_adc.toml` or in `signoff sim signoff/sar_adc.toml BENCH --corner CORNER` for the benches that
-no row uses.
+Every figure below comes from the schematic with estimated wire loads. No figure comes from the model or a layout yet.
+Rows of the specification come from `signoff run signoff/sar_adc.toml --only spec` on the commit that brought the
+split-capacitor switching. The other figures come from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER` on the
+same sources, and the crossings from `make crossings`.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| conversions of the eight DC inputs, first after reset included | 8 at tt, ss_cold and ff_hot | at least 8 | dc |
-| comparator input-referred noise, an estimate from .noise | 322 uV rms at tt, 398 at ff_hot, worst at 1.1 V common mode | at most 450 | comparator_noise |
-| largest distance from the best-fit line, eight DC inputs | 0.40 LSB at tt, 0.46 at ff_hot | at most 2 | dc |
-| gain error, untrimmed | 1.71 % at tt, 1.70 at ff_hot | within 2 % | dc |
-| offset, untrimmed | 0 LSB at tt, -0.125 at ff_hot | within 6 LSB | dc |
-| linearity and offset on two fixed-seed mismatch draws | 0.58 and 2.67 LSB, offset 2.63 and 10.25 LSB (missed) | 2 LSB, 6 LSB | dc, tt samples 1 and 2 |
-| sine error, eight samples at 0.95 MHz, 0.96 V peak differential | 0.50 LSB | at most 1.5 | sine, tt |
-| core power from vdd and vref, without the controller | 13.8 uW from vdd and 1.6 uW from vref | total at most 120 (controller not counted yet) | dc, tt |
-| CRS reversals in the eight conversions | 40 | | dc, tt |
-| code at 0 V differential input | 511 | 511 or 512 | zero, tt |
-| top-node step of C256 against ideal | 98.61 % | | dac_step, tt |
-| comparator offset change over 0.55 to 1.05 V common mode | below 0.1 mV nominal; 5.5, 0 and 0.7 mV on three mismatch draws (missed) | at most 2 mV | comparator_offset, tt |
-| comparator decision time at 1 mV beyond its offset | 7.1 ns | at most 8 ns at ss_cold | comparator_offset, tt |
-| worst terminal pair of the bootstrap devices | 1.350 V at ff_hot, 1.367 V at ss, 1.32 V, -20 C (missed) | at most 1.32 V | bootstrap_stress |
-| CPU time of one full transient, eight runs sharing 8 cores | 150 s at tt, 147 s at ss_cold | at most 20 minutes at ss_cold | dc |
+| conversions of the eight DC inputs, first after reset included | 8 at tt, ss_cold and ff_hot, on four mismatch draws and at the four crossings | at least 8 | dc |
+| comparator input-referred noise, an estimate from .noise, worst of 0.5, 0.55 and 0.6 V | 224 uV rms at tt, 196 at ss_cold, 280 at ff_hot | at most 450 | comparator_noise |
+| largest distance from the best-fit line, eight DC inputs | 0.40 LSB at tt, ss_cold and ff_hot, 0.46 on each of four mismatch draws | at most 2 | dc |
+| gain error, untrimmed | 1.41 % at tt, ss_cold and ff_hot, 1.39 to 1.45 % on the draws | within 2 % | dc |
+| offset, untrimmed | 0 LSB at the three corners, -1.625 to 0.875 LSB on the draws | within 6 LSB | dc |
+| sine error, eight samples at 0.95 MHz, 0.96 V peak differential | 0.45 LSB | at most 1.5 | sine, tt |
+| top-plate common mode at the 80 decisions of the dc run | spread 2.07 mV at tt (2.07 to 2.44 mV over corners and draws), at most 2.42 mV from the input common mode | | dc |
+| CRS reversals in the eight conversions | 76 at tt | | dc |
+| core power from vdd and vref, controller not counted | 14.1 uW from vdd and 2.5 uW from vref at tt | total at most 120 with the controller | dc, tt |
+| code at 0 V differential input | 512 | 511 or 512 | zero, tt |
+| top-node parasitic (switch, comparator, estimated array wiring and route) | 1.41 % of Ctot at tt, 1.42 % at ff_hot | budget 1.5 % at cap_bcs | dac_step |
+| comparator offset sigma, 30 fixed seeds | 3.31, 3.36 and 3.42 mV at 0.5, 0.55 and 0.6 V; change over common mode at most 0.53 mV | 3.5 mV; 2 mV | comparator_offset, tt, samples 30 |
+| comparator decision time at 1 mV beyond its offset, 0.5 V | 3.75 ns at tt, 4.79 ns at ss_cold, 4.73 ns at ss, 1.32 V, -20 C | at most 8 ns | comparator_offset |
+| comparator input capacitance in reset, power | 9.0 fF, 9.6 uW at tt | about 10 fF, about 10 uW | comparator_offset, tt |
+| worst terminal pair of the bootstrap devices above vdd | 0.14 mV at ff_hot, 0.16 mV at ss, 1.32 V, -20 C (missed) | 0 | bootstrap_stress |
+| bootstrap tracking time constant, power of both switches | 2.2 ns and 8.0 uW at ff_hot | at most 10 ns; about 8 uW at tt | bootstrap_stress |
+| bootstrap third harmonic, full scale at 0.95 MHz | -73.9 dBFS at tt | at most -70 dBFS | bootstrap_distortion |
+| comparator input pair across a reset in mid-conversion | 1.338 V drain to source at ff_hot; 1.431 V gate to drain at ss, 1.32 V, -20 C (missed) | at most vdd | reset_stress |
+| CPU time of one full transient, twelve runs sharing 8 cores | 799 s at tt, 827 s at ss_cold | at most 20 minutes at ss_cold | dc |
 
-The rows marked missed, the power row and every part not built yet are listed in `signoff/pending` with their reasons.
-`doc/conversion_read.md` shows two conversions read step by step from the dc bench, CRS reversals included.
+The rows marked missed, the power row and every part not built yet are listed in `signoff/pending` with their
+reasons. `doc/conversion_read.md` reads two conversions step by step, and `doc/notes/crossings.md` holds the runs at
+the crossings of the ranges.
 
 ## Blocks
 
 | block | source | ports |
 |---|---|---|
 | sar_bootstrap | `xschem/sar_bootstrap.sch` | vdd vss smp vin vout |
-| sar_cdac | `spice/sar_cdac.spice` (written by `tools/gen_cdac.py`) | top bot0..bot23 vss |
-| sar_driver | `xschem/sar_driver.sch` | vref vss in out |
+| sar_cdac | `spice/sar_cdac.spice` (written by `tools/gen_cdac.py`) | top bot0..bot42 vss |
+| sar_driver | `xschem/sar_driver.sch` and `.sym`, sized by `wp` and `wn` | vref vss in out |
 | sar_preamp | `xschem/sar_preamp.sch` | vdd vss clk inp inn outp outn |
 | sar_latch | `xschem/sar_latch.sch` | vdd vss clk inp inn q qb |
 | sar_comparator | `spice/sar_comparator.spice` | vdd vss clk inp inn outp outn |
-| sar_dac | `spice/sar_dac.spice` | vdd vss vref top ctl0..ctl23 |
-| sar_adc | `spice/sar_adc.spice` | vdd vss vref vinp vinn smp cmp_clk dac_p0..23 dac_n0..23 cmp_p cmp_n |
-| sar_ctrl | `rtl/sar_ctrl.sv` | clk rst_n cmp_p cmp_n, smp cmp_clk dac_p[23:0] dac_n[23:0] code[9:0] valid |
+| sar_dac | `spice/sar_dac.spice` | vdd vss vref top ctl0..ctl42 |
+| sar_adc | `spice/sar_adc.spice` | vdd vss vref vinp vinn smp cmp_clk dac_p0..42 dac_n0..42 cmp_p cmp_n |
+| sar_ctrl | `rtl/sar_ctrl.sv` | clk rst_n cmp_p cmp_n, smp cmp_clk dac_p[42:0] dac_n[42:0] code[9:0] valid |
+
+Each side of the array has 512 units of 1.6 um, every unit its own cap_cmim instance. C2 to C256 are split into an
+a-half, at vref while sampling, and a b-half, at vss. The halves of C128 and C256 are split again into binary parts,
+so that a later step can move part of them back. C1 and the terminating unit sit at vss while sampling, and the
+terminating unit never moves.
+
+| dac index | part | units | sampling state |
+|---|---|---|---|
+| 0 | C1 | 1 | vss |
+| 1 to 12 | C2a, C2b, C4a, C4b up to C64a, C64b | 1, 1, 2, 2 up to 32, 32 | a at vref, b at vss |
+| 13 to 19 | C128a parts | 1, 1, 2, 4, 8, 16, 32 | vref |
+| 20 to 26 | C128b parts | 1, 1, 2, 4, 8, 16, 32 | vss |
+| 27 to 34 | C256a parts | 1, 1, 2, 4, 8, 16, 32, 64 | vref |
+| 35 to 42 | C256b parts | 1, 1, 2, 4, 8, 16, 32, 64 | vss |
 
 A high `dac_p[i]` or `dac_n[i]` puts that part's bottom plate at vref. Each control input enters the core through a
-kit inverter (sg13g2_inv_1) that drives its sar_driver, so the two inversions make a high bit raise the part and reset
-leaves every plate at vss. The array parts are C1 to C64 (dac index 0 to 6), the C128 split into parts of 1, 1, 2, 4,
-8, 16, 32 and 64 units (7 to 14), the C256 split into parts of 1, 1, 2, 4, 8, 16, 32, 64 and 128 units (15 to 23), and
-one terminating unit at vss.
+kit inverter (sg13g2_inv_1) that drives its own sar_driver, and each driver is sized for its part, so every part
+settles in well under the half cycle it is given. `python/sar_analysis/parts.py` holds this table for the scripts.
 
-## Timing
+## Timing and switching
 
 A frame has 16 cycles of the 32 MHz clock. The switches track in cycles 0 to 4, the comparator evaluates while clk is
 low in cycles 5 to 14, and cycle 15 holds while the boot capacitors recharge. The controller takes each decision on
 the rising edge and moves the drivers right after it, so the array settles for half a cycle while the comparator
-resets. The code is registered after the tenth decision and `valid` pulses once a frame. Reset is a hold (`smp`,
-`cmp_clk` and every driver low), and the sequencer resumes at cycle 15.
+resets. The code is registered after the tenth decision and `valid` pulses once a frame.
+
+After the first decision each step moves the differential top-plate voltage towards zero by 256, 128 and so on down to
+1 unit. For 2 units or more the higher side moves down by half the weight and the lower side up by the same amount,
+so the common mode at the comparator stays at the input common mode. Each side first moves back a C128 or C256 part
+of the right size that an earlier step moved the other way (correlated reversed switching), and otherwise takes the
+fresh half of the capacitor of that weight. The last step moves one side by one unit. Of two candidate parts the
+C128 part is reversed first, and of two one-unit parts the lower dac index.
+
+Reset is a hold: `smp` and `cmp_clk` stay low and every driver returns to the sampling state at once, so a reset in
+mid-conversion brings each top plate back to its sampled input. The sequencer resumes at cycle 15.
 
 ## Running it
 
-You need ngspice with OSDI and XSPICE, Verilator, xschem, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
-Python 3 (the analysis uses only its standard library, and the tests need pytest), and `signoff`, the sign-off tool that this project needs. Two commands do all the set-up:
+You need ngspice with OSDI and XSPICE, Verilator, Icarus Verilog, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`
+(default `/opt/pdk`), Python 3 (the analysis uses only its standard library, the tests need pytest and the plot
+matplotlib), and `signoff`, the sign-off tool that this project needs.
 
 | command | what it does |
 |---|---|
 | `make sim` | netlists the xschem leaves, builds the controller for d_cosim, runs the eight DC conversions at typical and prints the codes |
-| `make test` | builds the same, runs the Python tests and `signoff run signoff/sar_adc.toml`, then prints the pending list |
+| `make check-sequence` | converts every mid-code input at three common modes with the controller around an ideal array in Icarus, and checks codes, reversals, common mode and reset |
+| `make test` | builds the same, runs the sequence check and the Python tests, then `signoff run` on `signoff/sar_adc.toml` and `signoff/sar_cdac.toml`, and prints the pending list |
+| `make crossings` | runs the shortest bench of each block and the dc bench at the crossings of the ranges, outside CI |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run
-ends SIGNOFF OPEN at best.
+ends SIGNOFF OPEN at best. `signoff/sar_cdac.toml` holds the drawn array's own row, which waits for the layout.
+
+To draw the top plates of one conversion from a dc run:
+
+```
+python3 tools/plot_conversion.py build/signoff/sar_adc/spec/dc/tt/dc_record.txt 0 doc/img/conversion_tt.png
+```
 
 ## Documents
 
 - `doc/design_review.rst` holds the findings of the design review with the test or run that covers each.
-- `doc/notes/` holds a short note on each design failure met on the way, with its cause and fix.
+- `doc/conversion_read.md` reads two conversions of the dc bench step by step.
+- `doc/notes/` holds a short note on each design failure met on the way, with its cause and fix, and the runs at the
+  crossings of the ranges (`doc/notes/crossings.md`).

@@ -16,19 +16,121 @@ The decision time was measured with the input switching between plus and minus 1
 of offset the output never flipped, so the measure failed and took the whole run with it. The bench now centres the
 1 mV steps on the offset that it has just found at 0.8 V.
 
-## Offset moves with common mode
+## Offset moved with common mode
 
-On three fixed-seed mismatch draws at tt the offset moved by up to 5.5 mV between common modes of 0.55 and 1.05 V
-(13.3, 15.2 and 18.8 mV on the worst draw), against a budget of 2 mV. The comparator_noise bench at tt shows the preamp
-gain at the trip point falling from 7.6 at 0.5 V to 2.9 at 1.1 V, so the latch offset is referred through a smaller
-gain at high common mode. The likely cause, not yet confirmed by a sweep, is that the input pair leaves saturation as
-its drains fall towards the latch trip point while its gates sit high. This is not fixed yet. It is
-listed in the pending list and belongs to the corner and mismatch work on the comparator.
+On three fixed-seed mismatch draws of the first comparator at tt, the offset moved by up to 5.5 mV between common
+modes of 0.55 and 1.05 V (13.3, 15.2 and 18.8 mV on the worst draw). The preamp gain at the trip point fell from 7.6
+at 0.5 V to 2.9 at 1.1 V, so the latch offset was referred through a smaller gain at high common mode. A first attempt
+with larger latch devices (inputs 2 um by 0.5 um) cut the worst draw to 2.3 to 7.8 mV, but left the change at 5.5 mV,
+slowed the decision to 10.2 ns and stopped the latch regenerating at 0.5 V. The cause went away with the
+split-capacitor switching, which keeps the comparator at the input common mode of 0.5 to 0.6 V. The comparator was
+then sized for that range, as the sections below describe.
 
-Attempt 1 (not adopted): larger latch devices (inputs M13 and M14 2 um by 0.5 um, cross-coupled NMOS 1.5 um by
-0.3 um, cross-coupled PMOS 2 um by 0.3 um), run in a copy of the project on the same three draws at tt. The worst draw
-fell from 13.3, 15.2 and 18.8 mV to 2.3, 2.4 and 7.8 mV at 0.55, 0.8 and 1.05 V, so the latch is the larger share of
-the offset at low common mode, but the change over common mode stayed at 5.5 mV. The stronger latch inputs also moved
-the trip point down to about 0.48 V, the decision time at 1 mV grew from 7.1 to 10.2 ns, and the noise bench failed
-at 0.5 V because the latch never regenerated within its window. The next attempt must raise the preamp gain at high
-common mode rather than the latch area alone.
+## Slow at 0.5 V
+
+In a scratch deck the first comparator took 10.8 ns to decide at 0.5 V at tt and 13.3 ns at ss_cold, and drew 19 uW.
+Its 0.3 um by 2 um tail starved the input pair at low common mode, and the 59 fF capacitors on the latch nodes, with
+the current that M8 pushed through M13 and M14 until they released, took most of the power. The tail is now 0.7 um by
+0.5 um, the latch capacitors are gone and M8 is 0.5 um by 0.13 um. The decision takes 3.5 ns at tt and 4.5 ns at
+ss_cold, at 1.08 V and at 1.32 V, before the tail capacitor below added about 0.3 ns.
+
+## Input capacitance at the limit
+
+The first new input pair (8 um by 0.5 um, four fingers) put 10.4 fF on each top plate in reset, the whole 0.5 % share
+of the top-node budget. Most of it scales with width, so the pair is now 4.8 um by 0.84 um in four fingers, still about
+4 um2 for offset, with 8.5 fF in reset.
+
+## Offset search pinned at -32 mV
+
+The rewritten offset bench compared each trial's output against half of `v(vdd)`, which it did not save, so every
+trial failed and the bisection ran to its lower end. The bench now saves vdd.
+
+## Frozen state out of reach
+
+On trial sizings with a 7 um tail or a 1 um long precharge device the frozen-state search of the noise bench hit its
+1.5 V top, the outputs never reached mid-integration and the estimate jumped to 562 uV. The search now reaches 3 V,
+and at the top of its range the bench prints no density, so the post script fails instead of reporting a wrong
+figure.
+
+## Decision time included input settling
+
+The old decision-time stimulus changed the input at the clock edge, so the figure carried the input's own settling
+through 200 ohm. The input now changes in the middle of the reset half cycle, where the controller moves the array.
+
+## Planted fault no longer caught
+
+With the new preamp the old fault (integration capacitors 2.6 um instead of 6.2 um) gave 341 uV at tt, inside the
+450 uV row. The slip is now a decimal one, 0.62 um, which leaves under 1 fF. It gives 409 uV at tt, 465 uV at ff_hot
+and 499 uV at ss_cold, so the row catches it at the two extreme corners and not at tt. No single sizing slip of the
+preamp that was tried reached 450 uV at tt, because about 14 fF of parasitic stays on each output without the
+capacitors and the pair cannot reach strong inversion at 0.5 to 0.6 V.
+
+## Input pair above vdd at the end of evaluation
+
+The reset_stress bench (a reset entered in the fifth decision at a -1.0 V input, held for 400 ns and released) found
+the input pair's drain-to-source voltage at 1.353 V at ff_hot, against 1.32 V. It happens at the end of every
+evaluation, not in the reset: cmp_clk falls in about 100 ps, the tail device's channel charge and overlap take the
+tail and the discharged output 50 to 70 mV below vss, and the other output still sits near vdd. The three attempts
+below were run with the first sampling switch in the converter.
+
+| attempt | change | input pair drain to source at ff_hot |
+|---|---|---|
+| 0 | none | 1.353 V |
+| 1 | 31 fF cap_cmim (4.5 um square) on the tail | 1.341 V |
+| 2 | 100 fF cap_cmim (8 um square) on the tail | 1.338 V |
+| 3 | attempt 2 with a half-size dummy device on the tail, driven by a local inverted clock | 1.338 V, gate to drain 1.326 V |
+
+Attempt 3 made the gate-to-drain pair worse and was not kept. The tail capacitor of attempt 2 is kept, because it
+costs 0.3 ns of decision time (4.79 ns at ss_cold) and 0.5 fF of input capacitance and lowers the noise estimate at
+ff_hot from 295 to 280 uV. The rest of the excursion comes from the discharged output, which the tail capacitor does
+not reach, so the item stays open with its best figure.
+
+With the present sampling switch the same bench gives 1.338 V from drain to source and 1.326 V from gate to drain at
+ff_hot, and 1.345 V and 1.431 V at ss, -20 C, 1.32 V. The larger gate-to-drain figure comes from the tracking edge after
+the conversion that follows the reset, not from the reset itself. The drivers return to the sampling state on that
+edge while the switch is still off, and the top plate at 0.05 V dips to -0.12 V for about a nanosecond, because the
+plates of the parts that hold lag the fast return of the moving parts. With the first switch, which turned on within
+a nanosecond, the plate stayed above vss. This is not fixed yet and is listed in `signoff/pending`.
+
+## Offset over 30 seeds
+
+`signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30 -j 2`, on the schematic, outside CI, on
+the comparator as it stands (with the tail capacitor). The offset sigma is 3.31, 3.36 and 3.42 mV at 0.5, 0.55 and
+0.6 V against the 3.5 mV budget. The largest offset is 6.89 mV, the largest change over common mode 0.53 mV against
+2 mV, and the decision time 3.70 to 3.84 ns. The same run on the comparator before the tail capacitor was added gave
+2.64, 2.63 and 2.62 mV and at most 0.305 mV of change. Each cap_cmim instance draws its own mismatch, so the added
+capacitor moved every later draw of the sequence and the two runs are different sets of 30 dies, whose sigmas differ
+by about twice the 13 % standard error of a 30-sample estimate. Offsets are in mV.
+
+| seed | 0.50 V | 0.55 V | 0.60 V | change |
+|---|---|---|---|---|
+| 1 | -1.051 | -1.285 | -1.504 | 0.453 |
+| 2 | 0.488 | 0.480 | 0.473 | 0.016 |
+| 3 | -1.012 | -1.129 | -1.246 | 0.234 |
+| 4 | 3.191 | 3.293 | 3.387 | 0.195 |
+| 5 | 1.090 | 0.965 | 0.832 | 0.258 |
+| 6 | -3.652 | -3.855 | -4.066 | 0.414 |
+| 7 | 4.152 | 4.293 | 4.418 | 0.266 |
+| 8 | -5.137 | -5.184 | -5.230 | 0.094 |
+| 9 | -0.824 | -0.816 | -0.785 | 0.039 |
+| 10 | 5.996 | 6.230 | 6.473 | 0.477 |
+| 11 | 4.770 | 4.762 | 4.754 | 0.016 |
+| 12 | -3.449 | -3.355 | -3.270 | 0.180 |
+| 13 | 4.074 | 4.160 | 4.246 | 0.172 |
+| 14 | 0.527 | 0.559 | 0.598 | 0.070 |
+| 15 | 0.191 | -0.090 | -0.340 | 0.531 |
+| 16 | -2.996 | -3.074 | -3.121 | 0.125 |
+| 17 | 1.934 | 1.988 | 2.027 | 0.094 |
+| 18 | -0.887 | -0.668 | -0.457 | 0.430 |
+| 19 | 3.285 | 3.520 | 3.738 | 0.453 |
+| 20 | 2.512 | 2.543 | 2.559 | 0.047 |
+| 21 | -0.926 | -1.020 | -1.098 | 0.172 |
+| 22 | 2.191 | 2.129 | 2.059 | 0.133 |
+| 23 | -2.129 | -2.129 | -2.129 | 0.000 |
+| 24 | -6.574 | -6.730 | -6.887 | 0.312 |
+| 25 | -1.262 | -1.160 | -1.098 | 0.164 |
+| 26 | -3.746 | -3.707 | -3.668 | 0.078 |
+| 27 | 6.387 | 6.418 | 6.449 | 0.062 |
+| 28 | 2.566 | 2.613 | 2.668 | 0.102 |
+| 29 | 1.895 | 1.902 | 1.902 | 0.008 |
+| 30 | 3.910 | 3.879 | 3.848 | 0.062 |
