@@ -60,10 +60,16 @@ through 200 ohm. The input now changes in the middle of the reset half cycle, wh
 ## Planted fault no longer caught
 
 With the new preamp the old fault (integration capacitors 2.6 um instead of 6.2 um) gave 341 uV at tt, inside the
-450 uV row. The slip is now a decimal one, 0.62 um, which leaves under 1 fF. It gives 409 uV at tt, 465 uV at ff_hot
-and 499 uV at ss_cold, so the row catches it at the two extreme corners and not at tt. No single sizing slip of the
-preamp that was tried reached 450 uV at tt, because about 14 fF of parasitic stays on each output without the
-capacitors and the pair cannot reach strong inversion at 0.5 to 0.6 V.
+450 uV row. A decimal slip of the same capacitors, 0.62 um, which leaves under 1 fF, gave 409 uV at tt, 465 uV at
+ff_hot and 499 uV at ss_cold before the tail capacitor below was added, and 346 to 396 uV over the three corners
+after it, so CI's fault check found no row that it failed. No slip of the integration node that was tried reached
+450 uV, because about 14 fF of parasitic stays on each output without the capacitors and the pair cannot reach
+strong inversion at 0.5 to 0.6 V. A decimal slip in the input pair's width, 0.48 um
+instead of 4.8 um, gave 488 uV at ff_hot, but the latch never tripped at ss_cold and that run stopped on a failed
+measure, which is no catch. A pair 8.4 um long, precharge devices 5 um wide and a tail 7 um wide stayed inside the
+row, and swapping the pair's width and length stopped every run on a failed measure. The planted fault is now the tail device left at the minimum length, 0.13 um instead of
+0.5 um, which gave 258 uV at tt, 333 uV at ff_hot and 81,693 uV at ss_cold in scratch runs of comparator_noise. The
+design was not changed to catch it.
 
 ## Input pair above vdd at the end of evaluation
 
