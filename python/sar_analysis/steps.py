@@ -3,12 +3,11 @@
 import sys
 
 from . import records
-from .dc_post import COLUMNS, CTL
+from .dc_post import CLOCK_PERIOD, COLUMNS, CTL
 from .frames import value_at
 from .parts import UNITS, is_reversal, name
 
 DECISIONS = 10
-CLOCK_PERIOD = 31.25e-9
 FIRST_DECISION_CYCLE = 5
 
 
