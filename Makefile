@@ -12,10 +12,12 @@ COSIM := build/cosim/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 SEQUENCE_TB := build/tb/sar_ctrl_sequence.vvp
 CONFIG := signoff/sar_adc.toml
+PYTHON_EXE ?= python3
+LAYOUT := build/layout/sar_cdac.gds
 
-.PHONY: all netlists cosim check-sequence sim test pytest signoff crossings clean
+.PHONY: all netlists cosim layout layout-image check-cdac check-sequence sim test pytest signoff crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -45,6 +47,29 @@ $(COSIM): $(RTL)
 	cp rtl/sar_ctrl.sv build/cosim/sar_ctrl.v
 	cd build/cosim && ngspice vlnggen sar_ctrl_cosim.v sar_ctrl.v > vlnggen.log 2>&1
 	@test -s $@ || (tail -20 build/cosim/vlnggen.log; false)
+
+# draw the capacitor array; the script needs the klayout module
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sar_cdac.py python/sar_analysis/parts.py
+	$(PYTHON_EXE) layout/sar_cdac.py --output $@
+
+# redraw the committed picture of the array
+layout-image: $(LAYOUT)
+	python3 tools/plot_layout.py $(LAYOUT) doc/img/sar_cdac_layout.png
+
+# Weigh the parts of the extracted array at the three corners. signoff run refuses the cdac deck because it
+# never uses the corners' vdd (the array has no supply), so this stands in for the array_dnl row.
+CDAC_CORNERS := tt ss_cold ff_hot
+check-cdac: $(LAYOUT)
+	@mkdir -p build/check-cdac
+	@for corner in $(CDAC_CORNERS); do \
+	  echo "check-cdac: cdac at $$corner"; \
+	  signoff sim signoff/sar_cdac.toml cdac --corner $$corner --out build/check-cdac/$$corner \
+	    > build/check-cdac/$$corner.log 2>&1 || { tail -20 build/check-cdac/$$corner.log; exit 1; }; \
+	  grep '^row array_dnl' build/check-cdac/$$corner.log; \
+	  grep -q '^row array_dnl, met' build/check-cdac/$$corner.log || exit 1; \
+	done
 
 # convert every mid-code input of the controller against an ideal array in Icarus
 check-sequence: $(SEQUENCE_TB)
@@ -83,7 +108,7 @@ build/crossings/%.log: FORCE
 
 FORCE:
 
-test: all check-sequence pytest signoff
+test: all check-sequence check-cdac pytest signoff
 	@echo "Pending rows:"
 	@cat signoff/pending
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it (headroom, range, stability
 and start-up at the worst corner, the logic's sequences, the CPU time of the longest run). Each finding below names
 the failing case, its severity, the fix now in the design, and the test or run that covers it. Every figure in the
-table comes from the schematic, in the bench that its row names. Findings R1 to R11 come from the first review of the
+table comes from the schematic, in the bench that its row names, except those of S1 and L4, which come from the
+extracted array. Findings R1 to R11 come from the first review of the
 plan. S1 and S2 come from a second review of the plan and the specification, in which nothing was simulated. L1 to L8
 come from a review of the first landing, read from its netlists, waveforms and CI run, with added runs of the
 comparator and of the crossings. H1 to H3 come from a review of the split-capacitor switching that replaced the
@@ -102,9 +103,13 @@ first landing's monotonic scheme.
        0.65 units, so DNL at mid-scale exceeds 0.6 LSB on every die, while unit values, LVS and the eight DC inputs
        all pass.
      - major
-     - The model will take all 43 part weights of each side, measured on the extracted array with coupling, as its
-       nominal weights, and add the mismatch draws to them.
-     - Not built yet (array layout and model). The case is listed in ``signoff/pending``.
+     - The layout script runs every bottom-plate track under the bottom plates, never beside or under the top-plate
+       straps and bus, and gives every unit the same strap. The cdac bench weighs each of the 43 parts of the
+       extracted array with its coupling. The model will take these weights as its nominal weights and add the
+       mismatch draws to them.
+     - The cdac bench on the extracted array (``make check-cdac``): largest DNL 0.093 LSB at tt, 0.087 at ss_cold and
+       0.104 at ff_hot, largest weight error 0.084 units (C256b.7 at ff_hot). The model part is not built yet and is
+       listed in ``signoff/pending``.
    * - S2
      - Without interface constraints the flow can report positive slack on a path from cmp_p that captures the old
        decision, and clock-to-dac delay can eat the array's half cycle of settling.
@@ -138,8 +143,9 @@ first landing's monotonic scheme.
      - Gain error 1.71 % with 1.4 um units, over the 1.5 % top-node budget.
      - major
      - Unit 1.6 um. The new switch adds about 1.1 fF instead of about 5 fF.
-     - dac_step ``top_parasitic_pct`` 1.42 % at ff_hot and dc ``gain_error_pct`` 1.41 % at ff_hot, schematic with
-       estimated array wiring. The extracted array is not drawn yet.
+     - dac_step ``top_parasitic_pct`` 1.59 % at ff_hot and dc ``gain_error_pct`` 1.69 % at ff_hot, with the
+       extracted array (1.42 % and 1.41 % with the estimated array wiring). The gain error row is met, and the 1.5 %
+       budget of the top node is missed by 0.09 % (see the array layout notes).
    * - L5
      - bootstrap_stress found terminal pairs at 1.350 V at ff_hot and 1.367 V at ss, 1.32 V, -20 C.
      - major
@@ -184,3 +190,24 @@ first landing's monotonic scheme.
      - minor
      - 86 drivers, each sized for its part, and 86 kit inverters.
      - ``cpu_seconds`` of the full transient (see R7).
+
+Planted faults
+--------------
+
+Each planted fault is a patch that CI applies to a copy of the project. Its first lines say that it is a deliberate
+test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - fault
+     - slip
+     - caught by
+   * - ``preamp_short_tail``
+     - The preamp's tail device is left at the minimum length, 0.13 um instead of 0.5 um.
+     - The comparator_noise row at ss_cold, in ``signoff run signoff/sar_adc.toml``.
+   * - ``cdac_unit_on_neighbour``
+     - The layout script lands the bottom-plate via of one C256a.7 unit on the track of its neighbour above, C256b.7,
+       so the parts are drawn with 63 and 65 units.
+     - LVS of the array, in ``signoff run signoff/sar_cdac.toml``.

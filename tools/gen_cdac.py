@@ -11,10 +11,6 @@ from sar_analysis.parts import UNITS as PARTS  # noqa: E402
 
 UNIT_SIZE = "1.6u"
 
-# Nominal cparasitic values; the kit scales them by cap_cpara (0.9 at cap_bcs, 1.1 at cap_wcs).
-TOP_WIRE_FF = 16.9
-STRAP_FF_PER_UNIT = 0.16
-
 DEFAULT_OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "spice" / "sar_cdac.spice"
 
 
@@ -37,18 +33,6 @@ def netlist(parts=PARTS):
     lines.append("")
     lines.append("* terminating unit")
     lines.append(f"XCT top vss cap_cmim w={UNIT_SIZE} l={UNIT_SIZE}")
-
-    # add estimated wire loads
-    lines += [
-        "",
-        "* estimated wire loads, replaced by the extracted array once it is drawn",
-        "* The top load is the array wiring budget of 0.8 % of Ctot at cap_bcs (15.2 fF of 1.90 pF),",
-        f"* entered as {TOP_WIRE_FF} fF because cparasitic scales by 0.9 there. Each bottom net gets",
-        f"* {STRAP_FF_PER_UNIT} fF a unit for its Metal5 strap to the substrate at a 3.6 um unit pitch.",
-        f"XWTOP top vss cparasitic c={TOP_WIRE_FF}f",
-    ]
-    for index, units in enumerate(parts):
-        lines.append(f"XWB{index} bot{index} vss cparasitic c={STRAP_FF_PER_UNIT * units:.4g}f")
 
     lines += ["", ".ends sar_cdac", ""]
     return "\n".join(lines)

@@ -20,31 +20,38 @@ synthesisable SystemVerilog for sg13g2_stdcell.
                                                                                             code[9:0], valid out
 ```
 
-Every analog block is transistors on the schematic with estimated wire loads, and the controller runs inside ngspice
-through d_cosim. The converter meets every row that is built at tt, ss_cold and ff_hot and on four fixed-seed
-mismatch draws. The drawn array, the real-number model, the rest of the controller and its flow come next, and
-everything not met or not built yet is listed in `signoff/pending`.
+The capacitor array is drawn by one script, common-centroid inside a ring of dummies, and every full transient
+simulates its extracted netlist. The other analog blocks are transistors on the schematic with estimated wire loads,
+and the controller runs inside ngspice through d_cosim. The converter meets every row that is built at tt, ss_cold
+and ff_hot and on four fixed-seed mismatch draws. The real-number model, the rest of the controller and its flow come
+next, and everything not met or not built yet is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. No figure comes from the model or a layout yet.
-Rows of the specification come from `signoff run signoff/sar_adc.toml --only spec` on the commit that brought the
-split-capacitor switching. The other figures come from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER` on the
-same sources, and the crossings from `make crossings`.
+The figures of the dc, sine, zero and dac_step benches come from the extracted array with the other blocks on the
+schematic, and the array's own figures from the extracted array alone. The comparator and bootstrap figures come from
+the schematic with estimated wire loads, and the crossings from `make crossings` with the estimated array wiring of
+the previous commit. No figure comes from the model yet. Rows of the specification come from
+`signoff run signoff/sar_adc.toml --only spec` on the commit that brought the drawn array, the array's figures from
+`signoff run signoff/sar_cdac.toml` and `make check-cdac`, and the other figures from
+`signoff sim signoff/sar_adc.toml BENCH --corner CORNER` on the same sources.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| conversions of the eight DC inputs, first after reset included | 8 at tt, ss_cold and ff_hot, on four mismatch draws and at the four crossings | at least 8 | dc |
+| conversions of the eight DC inputs, first after reset included | 8 at tt, ss_cold and ff_hot and on four mismatch draws | at least 8 | dc |
 | comparator input-referred noise, an estimate from .noise, worst of 0.5, 0.55 and 0.6 V | 224 uV rms at tt, 196 at ss_cold, 280 at ff_hot | at most 450 | comparator_noise |
-| largest distance from the best-fit line, eight DC inputs | 0.40 LSB at tt, ss_cold and ff_hot, 0.46 on each of four mismatch draws | at most 2 | dc |
-| gain error, untrimmed | 1.41 % at tt, ss_cold and ff_hot, 1.39 to 1.45 % on the draws | within 2 % | dc |
-| offset, untrimmed | 0 LSB at the three corners, -1.625 to 0.875 LSB on the draws | within 6 LSB | dc |
-| sine error, eight samples at 0.95 MHz, 0.96 V peak differential | 0.45 LSB | at most 1.5 | sine, tt |
-| top-plate common mode at the 80 decisions of the dc run | spread 2.07 mV at tt (2.07 to 2.44 mV over corners and draws), at most 2.42 mV from the input common mode | | dc |
+| largest distance from the best-fit line, eight DC inputs | 0.40 LSB at tt and ss_cold, 0.58 at ff_hot, at most 0.46 on four mismatch draws | at most 2 | dc |
+| gain error, untrimmed | 1.41 % at tt and ss_cold, 1.69 % at ff_hot, 1.41 to 1.56 % on the draws | within 2 % | dc |
+| offset, untrimmed | 0 LSB at the three corners, -1.5 to 1.5 LSB on the draws | within 6 LSB | dc |
+| sine error, eight samples at 0.95 MHz, 0.96 V peak differential | 0.51 LSB | at most 1.5 | sine, tt |
+| top-plate common mode at the 80 decisions of the dc run | spread 2.16 mV at tt (2.16 to 2.41 mV over corners and draws) | | dc |
 | CRS reversals in the eight conversions | 76 at tt | | dc |
-| core power from vdd and vref, controller not counted | 14.1 uW from vdd and 2.5 uW from vref at tt | total at most 120 with the controller | dc, tt |
+| core power from vdd and vref, controller not counted | 14.1 uW from vdd and 5.8 uW from vref at tt | total at most 120 with the controller | dc, tt |
 | code at 0 V differential input | 512 | 511 or 512 | zero, tt |
-| top-node parasitic (switch, comparator, estimated array wiring and route) | 1.41 % of Ctot at tt, 1.42 % at ff_hot | budget 1.5 % at cap_bcs | dac_step |
+| top-node parasitic (extracted array, switch, comparator and estimated route) | 1.49 % of Ctot at tt, 1.38 % at ss_cold, 1.59 % at ff_hot (over budget) | budget 1.5 % at cap_bcs | dac_step |
+| largest DNL of the switching sequence with the weights of the extracted array | 0.093 LSB at tt, 0.087 at ss_cold, 0.104 at ff_hot | at most 0.6 | cdac (`make check-cdac`) |
+| array area, dummy ring and buses included | 12,628 um² (115.8 by 109.1 um) | | sar_cdac.area_um2 |
+| array wiring capacitance | 1,678 fF in all, 21.3 fF from the top plate to vss | | sar_cdac.wiring_fF |
 | comparator offset sigma, 30 fixed seeds | 3.31, 3.36 and 3.42 mV at 0.5, 0.55 and 0.6 V; change over common mode at most 0.53 mV | 3.5 mV; 2 mV | comparator_offset, tt, samples 30 |
 | comparator decision time at 1 mV beyond its offset, 0.5 V | 3.75 ns at tt, 4.79 ns at ss_cold, 4.73 ns at ss, 1.32 V, -20 C | at most 8 ns | comparator_offset |
 | comparator input capacitance in reset, power | 9.0 fF, 9.6 uW at tt | about 10 fF, about 10 uW | comparator_offset, tt |
@@ -52,7 +59,7 @@ same sources, and the crossings from `make crossings`.
 | bootstrap tracking time constant, power of both switches | 2.2 ns and 8.0 uW at ff_hot | at most 10 ns; about 8 uW at tt | bootstrap_stress |
 | bootstrap third harmonic, full scale at 0.95 MHz | -73.9 dBFS at tt | at most -70 dBFS | bootstrap_distortion |
 | comparator input pair across a reset in mid-conversion | 1.338 V drain to source at ff_hot; 1.431 V gate to drain at ss, 1.32 V, -20 C (missed) | at most vdd | reset_stress |
-| CPU time of one full transient, twelve runs sharing 8 cores | 799 s at tt, 827 s at ss_cold | at most 20 minutes at ss_cold | dc |
+| CPU time of one full transient in a whole spec run on 8 cores | 566 s at tt, 577 s at ss_cold, 598 s at ff_hot | at most 20 minutes at ss_cold | dc |
 
 The rows marked missed, the power row and every part not built yet are listed in `signoff/pending` with their
 reasons. `doc/conversion_read.md` reads two conversions step by step, and `doc/notes/crossings.md` holds the runs at
@@ -63,7 +70,7 @@ the crossings of the ranges.
 | block | source | ports |
 |---|---|---|
 | sar_bootstrap | `xschem/sar_bootstrap.sch` | vdd vss smp vin vout |
-| sar_cdac | `spice/sar_cdac.spice` (written by `tools/gen_cdac.py`) | top bot0..bot42 vss |
+| sar_cdac | `spice/sar_cdac.spice` (written by `tools/gen_cdac.py`), drawn by `layout/sar_cdac.py` | top bot0..bot42 vss |
 | sar_driver | `xschem/sar_driver.sch` and `.sym`, sized by `wp` and `wn` | vref vss in out |
 | sar_preamp | `xschem/sar_preamp.sch` | vdd vss clk inp inn outp outn |
 | sar_latch | `xschem/sar_latch.sch` | vdd vss clk inp inn q qb |
@@ -110,18 +117,22 @@ mid-conversion brings each top plate back to its sampled input. The sequencer re
 ## Running it
 
 You need ngspice with OSDI and XSPICE, Verilator, Icarus Verilog, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`
-(default `/opt/pdk`), Python 3 (the analysis uses only its standard library, the tests need pytest and the plot
-matplotlib), and `signoff`, the sign-off tool that this project needs.
+(default `/opt/pdk`), Python 3 (the analysis uses only its standard library, the layout script needs the klayout
+module, the tests pytest and the plots matplotlib), and `signoff`, the sign-off tool that this project needs.
 
 | command | what it does |
 |---|---|
 | `make sim` | netlists the xschem leaves, builds the controller for d_cosim, runs the eight DC conversions at typical and prints the codes |
 | `make check-sequence` | converts every mid-code input at three common modes with the controller around an ideal array in Icarus, and checks codes, reversals, common mode and reset |
-| `make test` | builds the same, runs the sequence check and the Python tests, then `signoff run` on `signoff/sar_adc.toml` and `signoff/sar_cdac.toml`, and prints the pending list |
+| `make layout` | draws the capacitor array into `build/layout/sar_cdac.gds` (needs Python with the klayout module, `PYTHON_EXE`) |
+| `make check-cdac` | weighs the 43 parts of the extracted array at tt, ss_cold and ff_hot and prints the DNL of the switching sequence |
+| `make test` | builds the same, runs the sequence check, the array check and the Python tests, then `signoff run` on `signoff/sar_adc.toml` and `signoff/sar_cdac.toml`, and prints the pending list |
 | `make crossings` | runs the shortest bench of each block and the dc bench at the crossings of the ranges, outside CI |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run
-ends SIGNOFF OPEN at best. `signoff/sar_cdac.toml` holds the drawn array's own row, which waits for the layout.
+ends SIGNOFF OPEN at best. `signoff/sar_cdac.toml` holds the drawn array's DRC, LVS, extraction and its own row.
+signoff run refuses that row's bench because it never uses the corners' vdd, which the array does not have, so
+`make check-cdac` runs it in its place (see the pending list).
 
 To draw the top plates of one conversion from a dc run:
 
@@ -133,5 +144,6 @@ python3 tools/plot_conversion.py build/signoff/sar_adc/spec/dc/tt/dc_record.txt 
 
 - `doc/design_review.rst` holds the findings of the design review with the test or run that covers each.
 - `doc/conversion_read.md` reads two conversions of the dc bench step by step.
-- `doc/notes/` holds a short note on each design failure met on the way, with its cause and fix, and the runs at the
-  crossings of the ranges (`doc/notes/crossings.md`).
+- `doc/notes/` holds a short note on each design failure met on the way, with its cause and fix, the drawn array
+  (`doc/notes/cdac_layout.md`) and the runs at the crossings of the ranges (`doc/notes/crossings.md`).
+- `doc/img/sar_cdac_layout.png` shows the array's placement, drawn by `make layout-image` from the built GDS.
