@@ -164,6 +164,7 @@ def draw(output, parts, tracks):
     # Run each part's Metal3 track down from its highest unit in the column to its bus. The tracks lie under the
     # bottom plates, so no top plate wire runs over or beside them, and two metals below the plates, to keep
     # their coupling to other parts' plates low.
+    spans = {0: (left + 1.3, right - 0.3)}
     for column in range(COLUMNS):
         for part, index in tracks[column].items():
             highest = max(row for row in range(ROWS) if parts[column, row] == part)
@@ -172,17 +173,12 @@ def draw(output, parts, tracks):
             box("metal3", centre - TRACK / 2, bus_y(bus) - VIA / 2 - 0.05, centre + TRACK / 2,
                 highest * PITCH_Y + sum(VIA4_Y) / 2 + VIA / 2 + 0.05)
             via("via2", centre, bus_y(bus))
+            if bus:
+                low, high = spans.get(bus, (centre, centre))
+                spans[bus] = (min(low, centre), max(high, centre))
 
     # Draw the bottom plate buses, vss first. Each part's bus spans only its own tracks, to keep the coupling
     # between buses, which loads the small drivers, low.
-    spans = {}
-    for column in range(COLUMNS):
-        for part in tracks[column]:
-            bus = 0 if part == TERMINATING else part + 1
-            centre = track_x(column, tracks[column][part])
-            low, high = spans.get(bus, (centre, centre))
-            spans[bus] = (min(low, centre), max(high, centre))
-    spans[0] = (left + 1.3, right - 0.3)
     for bus in range(len(UNITS) + 1):
         y = bus_y(bus)
         start = spans[bus][0] - 1.3

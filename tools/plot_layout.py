@@ -29,13 +29,15 @@ GROUPS = {
 GREY = "#b0b0b0"
 
 
-def group(part):
+def colour(part):
+    """Colour of a unit: its capacitor half, black for the terminating unit, grey for a dummy."""
+    if part is None:
+        return GREY
     if part == sar_cdac.TERMINATING:
-        return None
-    label = name(part)
-    capacitor = label.split(".")[0].rstrip("ab")
-    half = 1 if label.split(".")[0].endswith("b") else 0
-    return GROUPS.get(capacitor, GROUPS["small"])[half] if capacitor != "C1" else GROUPS["small"][0]
+        return "#000000"
+    capacitor = name(part).split(".")[0]
+    half = int(capacitor.endswith("b"))
+    return GROUPS.get(capacitor.rstrip("ab"), GROUPS["small"])[half]
 
 
 def main():
@@ -58,10 +60,12 @@ def main():
     figure, axes = plt.subplots(figsize=(7.6, 5.4), dpi=110)
 
     # draw the bottom plate wiring thinly, then the plates, the MIMs and the top plate metal
-    for box in boxes(30, 0):
+    for box in boxes(10, 0):
         axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), color="#9aa6c8", lw=0))
-    for box in boxes(50, 0):
+    for box in boxes(30, 0):
         axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), color="#6fa8a8", lw=0))
+    for box in boxes(50, 0):
+        axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), color="#3a8a3a", lw=0))
     for box in boxes(67, 0):
         axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), fill=False, ec="#808080", lw=0.3))
     for box in boxes(36, 0):
@@ -69,10 +73,7 @@ def main():
         row = round(box.bottom / sar_cdac.PITCH_Y)
         on_grid = abs(box.left - column * sar_cdac.PITCH_X) < 1e-3 and abs(box.bottom - row * sar_cdac.PITCH_Y) < 1e-3
         part = parts.get((column, row)) if on_grid else None
-        colour = group(part) if part is not None else None
-        if part == sar_cdac.TERMINATING:
-            colour = "#000000"
-        axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), color=colour or GREY, lw=0))
+        axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), color=colour(part), lw=0))
     for box in boxes(126, 0):
         axes.add_patch(Rectangle((box.left, box.bottom), box.width(), box.height(), fill=False, ec="#c03030",
                                  lw=0.4, alpha=0.6))

@@ -5,6 +5,9 @@ from .parts import C128A, C128B, C256A, C256B, COUNT, SAMPLED_HIGH
 BITS = 10
 CODES = 1 << BITS
 
+# dac index of C1 and of the two halves of C2
+C1, C2A, C2B = 0, 1, 2
+
 
 def moved_part(state, halves, size, moved):
     """Index of the part of 2**size units in a split half that sits at `moved`, or None."""
@@ -34,19 +37,19 @@ def next_step(high, low, exponent):
     size = exponent - 1
     lowered, raised = [], []
     if exponent == 0:
-        if high[2]:
-            lowered = [2]
+        if high[C2B]:
+            lowered = [C2B]
         else:
             part = moved_part(high, C128B, 0, 1)
             part = moved_part(high, C256B, 0, 1) if part is None else part
             lowered = [] if part is None else [part]
         if not lowered:
-            if not low[1]:
-                raised = [1]
+            if not low[C2A]:
+                raised = [C2A]
             else:
                 part = moved_part(low, C128A, 0, 0)
                 part = moved_part(low, C256A, 0, 0) if part is None else part
-                raised = [0] if part is None else [part]
+                raised = [C1] if part is None else [part]
     else:
         part = moved_part(high, C128B, size, 1)
         part = moved_part(high, C256B, size, 1) if part is None else part
