@@ -26,19 +26,26 @@ netlists: $(NETLISTS)
 
 # netlist each xschem leaf with the PDK's rc file
 # xschem writes a leaf's parameters on its .subckt line only where it expands the leaf's symbol, so a leaf with a
-# symbol is netlisted below a one-instance wrapper and its own .subckt block is kept. xschem exits non-zero there
-# because the wrapper leaves the pins open, so the block itself is checked instead.
+# symbol is netlisted below a one-instance wrapper whose pins tie each of its pins to a net of the same name, and
+# its own .subckt block is kept. A non-zero exit or any error in xschem's log fails the netlist.
+XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D)/wrap $(HOME)/.xschem
+	@rm -f $@ $(@D)/$*.log
 	@if [ -f xschem/$*.sym ]; then \
 	  printf 'v {xschem version=3.4.7 file_version=1.2}\nC {$*.sym} 0 0 0 0 {name=x1}\n' > $(@D)/wrap/$*_wrap.sch; \
+	  awk '/^B 5 /{ match($$0, /name=[^ }]*/); name = substr($$0, RSTART + 5, RLENGTH - 5); \
+	    pin = $$0 ~ /dir=out/ ? "opin" : "ipin"; \
+	    printf "C {%s.sym} %g %g 0 0 {name=p%d lab=%s}\n", pin, ($$3 + $$5) / 2, ($$4 + $$6) / 2, ++count, name }' \
+	    xschem/$*.sym >> $(@D)/wrap/$*_wrap.sch; \
 	  echo "xschem: netlisting $* through its symbol"; \
-	  XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
-	    -o $(CURDIR)/build/xschem/wrap $(CURDIR)/$(@D)/wrap/$*_wrap.sch > /dev/null; \
+	  XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem $(XSCHEM) -l $(CURDIR)/$(@D)/$*.log -o $(CURDIR)/build/xschem/wrap \
+	    $(CURDIR)/$(@D)/wrap/$*_wrap.sch > /dev/null || (cat $(@D)/$*.log; false); \
 	  awk '/^\.subckt $* /{keep=1} keep{print} keep && /^\.ends/{exit}' $(@D)/wrap/$*_wrap.spice > $@; \
 	else \
-	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $<; \
+	  $(XSCHEM) -l $(CURDIR)/$(@D)/$*.log -o $(CURDIR)/build/xschem $< > /dev/null || (cat $(@D)/$*.log; false); \
 	fi
+	@if grep -i error $(@D)/$*.log; then rm -f $@; false; fi
 	@test -s $@
 
 cosim: $(COSIM)
@@ -115,11 +122,14 @@ signoff-cdac: all
 	signoff run signoff/sar_cdac.toml
 
 # run the shortest bench of each block and the dc bench at the crossings of the ranges, outside CI
+# The comparator benches run at ss, 1.08 V and 85 C as well, where its decision takes longest.
 CROSSING_BENCHES := dac_step comparator_offset bootstrap_stress dc
 CROSSINGS := ss_1v32 ff_1v08 ss_passives_fast ff_passives_slow
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log)) \
+  build/crossings/comparator_offset.ss_hot.log build/crossings/comparator_noise.ss_hot.log
 crossings: all
-	$(MAKE) $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log))
-	@cat $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log)) | grep -E '^[a-z_]+ [a-z_0-9]+[:,]|^row '
+	$(MAKE) $(CROSSING_LOGS)
+	@cat $(CROSSING_LOGS) | grep -E '^[a-z_]+ [a-z_0-9]+[:,]|^row '
 
 # each run has its own folder, so that runs of one bench can go side by side
 crossing_args = $(if $(filter ss_1v32,$(1)),$(CONFIG) $(2) --corner ss_cold --at vdd=1.32,\
@@ -159,3 +169,53 @@ test:
 
 clean:
 	rm -rf build
+
+# draw the datasheet's plots into doc/img, each from a run under build/plots, outside CI
+# A run is made once and kept beside its log; delete the log to run the bench again.
+MODEL_RUN ?= build/plots/model_tt
+NOISE_RUN ?= build/plots/noise
+DC_RUN ?= build/plots/dc_tt
+NOISE_CORNERS := tt ss_cold ff_hot
+plot_sim = mkdir -p $(@D) && signoff sim $(CONFIG) $(1) --corner $(2) --samples 0 -j 1 --out $(3) > $@.part 2>&1 && mv $@.part $@ \
+  || (tail -5 $@.part; false)
+.PHONY: plots plot-model plot-noise plot-conversion
+plots: plot-model plot-noise plot-conversion layout-image
+
+plot-model: $(MODEL) $(MODEL_RUN).log
+	python3 tools/plot_model.py $(MODEL_RUN) doc/img
+
+plot-noise: $(NOISE_CORNERS:%=$(NOISE_RUN)/%.log)
+	python3 tools/plot_noise.py $(NOISE_RUN) doc/img/comparator_noise_cm.png --corners $(NOISE_CORNERS)
+
+plot-conversion: $(DC_RUN).log
+	python3 tools/plot_conversion.py $(DC_RUN)/spec/dc/tt/dc_record.txt 0 doc/img/conversion_tt.png \
+	  --title "Top plates of frame 0, extracted array and schematic core, dc bench at tt ($(DC_RUN))"
+
+$(MODEL_RUN).log: | netlists layout model
+	$(call plot_sim,model,tt,$(MODEL_RUN))
+
+$(NOISE_RUN)/%.log: | netlists
+	$(call plot_sim,comparator_noise,$*,$(NOISE_RUN)/$*)
+
+$(DC_RUN).log: | all
+	$(call plot_sim,dc,tt,$(DC_RUN))
+
+# run the sine and the switch's distortion at the slow and fast corners, outside CI
+# A missed row is recorded and the sweep goes on, and a run that gives no figure stops it.
+SINE_CORNER_LOGS := $(foreach corner,ss_cold ff_hot,build/sine_corners/sine.$(corner).log \
+  build/sine_corners/bootstrap_distortion.$(corner).log)
+.PHONY: sine-corners
+sine-corners: all
+	$(MAKE) $(SINE_CORNER_LOGS)
+	@cat $(SINE_CORNER_LOGS) | grep -E '^[a-z_]+ [a-z_0-9]+[:,]|^row '
+
+build/sine_corners/%.log: FORCE
+	@mkdir -p $(@D)
+	@echo "sine-corners: $(basename $*) at $(subst .,,$(suffix $*))"
+	signoff sim $(CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 \
+	  --out build/sine_corners/$* > $@ 2>&1 || grep -q '^row .*, missed' $@ || (tail -5 $@; false)
+
+# the routed controller's power from ngspice on the kit's cell netlists, beside OpenSTA's, outside CI
+.PHONY: controller-spice
+controller-spice: $(FLOW_ODB)
+	python3 -m sar_analysis.controller_spice

@@ -1,107 +1,84 @@
-bootstrap_stress: device voltages, tracking and power of sar_bootstrap
+bootstrap_stress: device voltages, tracking and power of sar_bootstrap in the converter
 
-* set frame timing and input
-.param tclk=31.25n tstart=31.25n frame=500n
-.param vcm=0.55 amplitude=0.48 fin=0.95Meg rsource=200
-* vinp peaks at the first rising edge of smp and is near its trough at the second
-.param phase={90 - 360*fin*tstart}
-.param pull_open={5*tclk + 4n} pull_close={frame - 2n}
+* converter, controller and clocks
+.include converter.inc
+.include ../spice/sar_adc.spice
+.include ../spice/sar_dac.spice
+.include ../spice/sar_comparator.spice
 
-* add supplies
-Vvdd vdd 0 {vdd}
-Vvss vss 0 0
-Vlogic vdd_logic 0 {vdd}
+* states, in one run
+* ngspice keeps the controller's state across a reset of the circuit, and d_cosim then never drives the outputs
+* that it does not change, so a second run starts with the a-halves at vss. Every state therefore follows the last
+* in one transient. Each input change falls 250 ns before the frame that it starts tracks.
+*   frame 0     power-up, input at the full-scale extremes (1.05 V and 0.05 V) from 200 ohm
+*   frames 1-2  full-scale sine, 0.96 V peak differential, from 200 ohm
+*   frames 3-4  the same sine from 0 ohm
+*   frames 5-7  vinp at vdd and vinn at 0 V, swapped in frame 6 and back in frame 7, from 200 ohm
+*   frame 8     the sine from 200 ohm again
+*   frame 9     the same sine, reset in the fifth decision for 400 ns, then one frame
+.param tmove=250n
+.func frame(k) {frame_start + k*frame_period - tmove}
+.param rst_again={frame_start + 9*frame_period + 9*tclk + 3n} rst_release={rst_again + 400n}
+.param run_end={rst_release + frame_period + 15n}
 
-* drive smp from a kit inverter pair through 1 kOhm and 10 fF, as in the converter
-Vsmp smp_source 0 PULSE(0 {vdd} {tstart} 100p 100p {5*tclk - 100p} {16*tclk})
-xinv_a smp_bar smp_source vdd_logic vss sg13g2_inv_1
-xinv_b smp_logic smp_bar vdd_logic vss sg13g2_inv_1
-Rsmp smp_logic smp 1k
-Csmp smp vss 10f
+* inputs
+* vinp peaks at the first rising edge of smp in frame 1, and is near its trough one frame later.
+.param vcm=0.55 amplitude=0.48 fin=0.95Meg extreme=0.5
+.param phase={90 - 360*fin*(frame_start + frame_period)}
+.func ramp(t, at) {min(1, max(0, (t - at)/1n))}
+.func weight_held(t) {1 - ramp(t, frame(1))}
+.func weight_sine(t) {ramp(t, frame(1)) - ramp(t, frame(5)) + ramp(t, frame(8))}
+.func weight_rails(t) {ramp(t, frame(5)) - ramp(t, frame(8))}
+.func wave(t) {amplitude*sin(2*pi*fin*t + phase*pi/180)}
+.func high_p(t) {1 - ramp(t, frame(6)) + ramp(t, frame(7))}
+Binp_source vinp_source 0 V = weight_held(time)*(vcm + extreme) + weight_sine(time)*(vcm + wave(time)) + weight_rails(time)*vdd*high_p(time)
+Binn_source vinn_source 0 V = weight_held(time)*(vcm - extreme) + weight_sine(time)*(vcm - wave(time)) + weight_rails(time)*vdd*(1 - high_p(time))
 
-* apply a full-scale sine, 0.96 V peak differential
-Vinp_source vinp_source 0 SIN({vcm} {amplitude} {fin} 0 0 {phase})
-Vinn_source vinn_source 0 SIN({vcm} {amplitude} {fin} 0 0 {phase + 180})
-Rinp vinp_source vinp {rsource}
-Rinn vinn_source vinn {rsource}
+* source impedance, 200 ohm, or 1 milliohm in frames 3 and 4
+.func source_ohm(t) {200 - (200 - 1m)*(ramp(t, frame(3)) - ramp(t, frame(5)))}
+Binp vinp_source vinp I = (v(vinp_source) - v(vinp))/source_ohm(time)
+Binn vinn_source vinn I = (v(vinn_source) - v(vinn))/source_ohm(time)
 
-* place the switches under test
-xdut_p vdd vss smp vinp outp sar_bootstrap
-xdut_n vdd vss smp vinn outn sar_bootstrap
+* analysis
+.tran 0.5n {run_end}
 
-* load each top plate with its 2.1 pF array and parasitics
-xarray_p outp vss cap_cmim w=36.2u l=36.2u
-xarray_n outn vss cap_cmim w=36.2u l=36.2u
-Cpar_p outp vss 13f
-Cpar_n outn vss 13f
-
-* pull each top plate to the rail far from its next input while holding
-* The pull starts 4 ns after smp falls and stops 2 ns before it rises, so every
-* sample is taken undisturbed and every tracking phase starts from a rail.
-* The window is built from time alone, because a PULSE window stopped a 32 us run
-* with a too small time step at one of its edges.
-Bframe frame_start 0 V = {tstart} + {frame}*floor((time - {tstart})/{frame})
-Bwindow window 0 V = min(1, max(0, (time - v(frame_start) - {pull_open})/1n))
-+ * min(1, max(0, ({pull_close} - time + v(frame_start))/1n))
-Bnext_p target_p 0 V = {vcm} + {amplitude}*sin(2*pi*{fin}*(v(frame_start) + {frame}) + {phase}*pi/180) > {vcm} ? 0 : {vdd}
-Bnext_n target_n 0 V = {vcm} - {amplitude}*sin(2*pi*{fin}*(v(frame_start) + {frame}) + {phase}*pi/180) > {vcm} ? 0 : {vdd}
-Bpull_p outp vss I = v(window)*(v(outp) - v(target_p))/1k
-Bpull_n outn vss I = v(window)*(v(outn) - v(target_n))/1k
+* figures the post script reads
+.meas tran frame_start param='frame_start'
+.meas tran frame_period param='frame_period'
+.meas tran input_move param='tmove'
 
 .control
 define larger(a, b) (a + b + abs(a - b))/2
 
-* keep every node, because the post script checks every device of both cells
-save all
+* record every net of both switches for the post script, and the current of R1, the cell's only path from vdd
+* The post script fails on a net that is missing here. nr1 is the r3_cmc device inside the kit's rhigh, read through
+* its ibody output.
+save v(vdd) v(smp) v(vinp) v(vinn) v(vinp_source) v(vinn_source) v(xadc.top_p) v(xadc.top_n)
+save v(xadc.xboot_p.vdd_int) v(xadc.xboot_p.vlow) v(xadc.xboot_p.x) v(xadc.xboot_p.a) v(xadc.xboot_p.b) v(xadc.xboot_p.clamp)
+save v(xadc.xboot_p.clamp_tail) v(xadc.xboot_p.gate) v(xadc.xboot_p.boot_top) v(xadc.xboot_p.boot_bottom) v(xadc.xboot_p.link) v(xadc.xboot_p.stack)
+save v(xadc.xboot_n.vdd_int) v(xadc.xboot_n.vlow) v(xadc.xboot_n.x) v(xadc.xboot_n.a) v(xadc.xboot_n.b) v(xadc.xboot_n.clamp)
+save v(xadc.xboot_n.clamp_tail) v(xadc.xboot_n.gate) v(xadc.xboot_n.boot_top) v(xadc.xboot_n.boot_bottom) v(xadc.xboot_n.link) v(xadc.xboot_n.stack)
+save @n.xadc.xboot_p.xr1.nr1[ibody] @n.xadc.xboot_n.xr1.nr1[ibody]
 
-* run two frames of the sine from 200 ohm, then from 0 ohm
-foreach rs 200 1m
-  alterparam rsource=$rs
-  reset
-  tran 0.1n 1.04u
-  write stress_$rs
-  echo "run from rsource $rs done"
+* run every state
+run
+write stress
+echo "run done"
+meas tran supply find v(vdd) at=1n
+let period = 500n
 
-  * measure the tracking error at both falling edges of smp
-  meas tran supply find v(vdd) at=1n
-  let half = supply/2
-  let errp = abs(v(outp) - v(vinp))
-  let errn = abs(v(outn) - v(vinn))
-  let track = 0
-  foreach edge 1 2
-    let edge_time = 0
-    meas tran edge_time when v(smp)=$&half fall=$edge
-    if edge_time < 150n
-      echo "error: falling edge $edge of smp not found"
-    end
-    meas tran at_p find errp at=$&edge_time
-    meas tran at_n find errn at=$&edge_time
-    let track = larger(track, larger(at_p, at_n))
-  end
-
-  * average the supply power of both switches over the second frame
-  meas tran charge integ vvdd#branch from=531.25n to=1031.25n
-  let power = -supply*charge/500n
-end
-
-* track the input extremes, 0.05 V and 1.05 V, from the far rails
-* The tail of the settling, from 4 mV to 4 mV/e^2 of the source voltage, gives
-* the time constant (200 ohm + Ron)(Ctot + Cp).
-alterparam rsource=200
-alterparam amplitude=0.5
-alterparam fin=1
-reset
-tran 0.1n 190n
-let settle_p = abs(v(outp) - v(vinp_source))
-let settle_n = abs(v(outn) - v(vinn_source))
+* time constant of frame 0
+* The tail of the settling, from 4 mV to 4 mV/e^2 of the source voltage, gives (200 ohm + Ron)(Ctot + Cp).
+let settle_p = abs(v(xadc.top_p) - v(vinp_source))
+let settle_n = abs(v(xadc.top_n) - v(vinn_source))
 let start_p = 0
 let stop_p = 0
 let start_n = 0
 let stop_n = 0
-meas tran start_p when settle_p=4m fall=last
-meas tran stop_p when settle_p=0.541m fall=last
-meas tran start_n when settle_n=4m fall=last
-meas tran stop_n when settle_n=0.541m fall=last
+meas tran start_p when settle_p=4m fall=last to=187n
+meas tran stop_p when settle_p=0.541m fall=last to=187n
+meas tran start_n when settle_n=4m fall=last to=187n
+meas tran stop_n when settle_n=0.541m fall=last to=187n
 let tau_p = (stop_p - start_p)/2
 let tau_n = (stop_n - start_n)/2
 if (start_p < 31n) | (stop_n < 31n) | (start_n < 31n) | (stop_p < 31n)
@@ -110,9 +87,30 @@ end
 meas tran end_p find settle_p at=187n
 meas tran end_n find settle_n at=187n
 
-* report the tracking figures of both runs
-let track_error_mv = 1e3*larger(tran1.track, tran2.track)
-let power_uw = 1e6*tran1.power
+* tracking error at the falling edges of smp in frames 1 to 4, the sine from 200 ohm and from 0 ohm
+let half = supply/2
+let errp = abs(v(xadc.top_p) - v(vinp))
+let errn = abs(v(xadc.top_n) - v(vinn))
+let track = 0
+foreach edge 2 3 4 5
+  let edge_time = 0
+  meas tran edge_time when v(smp)=$&half fall=$edge
+  if (edge_time < ($edge - 1)*period + 150n) | (edge_time > ($edge - 1)*period + 200n)
+    echo "error: falling edge $edge of smp not found"
+  end
+  meas tran at_p find errp at=$&edge_time
+  meas tran at_n find errn at=$&edge_time
+  let track = larger(track, larger(at_p, at_n))
+end
+
+* supply power of both switches over frame 2
+meas tran current_p avg @n.xadc.xboot_p.xr1.nr1[ibody] from=1031.25n to=1531.25n
+meas tran current_n avg @n.xadc.xboot_n.xr1.nr1[ibody] from=1031.25n to=1531.25n
+let power = abs(supply*(current_p + current_n))
+
+* report the tracking figures
+let track_error_mv = 1e3*track
+let power_uw = 1e6*power
 let tau_ns = 1e9*larger(tau_p, tau_n)
 let settled_error_mv = 1e3*larger(end_p, end_n)
 echo "track_error_mv = $&track_error_mv"

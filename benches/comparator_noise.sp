@@ -72,8 +72,12 @@ let latchrms = 0
 let cmv = 0
 let supply = 0
 
-foreach tag 050 055 060
-  let const.cmv = $tag/100
+* Common modes are tags over cmscale volts, and each tag names its printed figures. A sweep outside CI sets
+* both, for example tags in mV with cmscale 1000. The tags are quoted, because set drops a number's leading zero.
+set cmtags = ( "050" "055" "060" )
+set cmscale = 100
+foreach tag $cmtags
+  let const.cmv = $tag/$cmscale
   alterparam vcm = $&cmv
   reset
   save clk vdd xdut.dp xdut.dn xdut.xlat.set gainp gainn frozenp frozenn

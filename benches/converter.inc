@@ -52,12 +52,11 @@ xadc vdd 0 vref vinp vinn smp cmp_clk
 xload_p cmp_p_b cmp_p vdd_logic 0 sg13g2_inv_1
 xload_n cmp_n_b cmp_n vdd_logic 0 sg13g2_inv_1
 
-* starting state: boot capacitors discharged, top plates at the rails
-* This is the worst start for the first conversion, and it gives the operating point a defined state. The
-* operating point sees every control bit low, and the reset then puts the a-halves at vref within a nanosecond,
-* which lifts each top plate by 255/512 of vref. The plates start that much lower, so that they sit at 0 V and
-* vdd once the reset has taken hold.
-.param reset_lift={vref*255/512}
-.ic v(xadc.top_p)={-reset_lift} v(xadc.top_n)={vdd-reset_lift}
+* starting state: power-up, with empty top plates and boot capacitors
+* The supplies are on from the operating point, and only the floating nodes start at 0 V. A supply ramp would need
+* the controller's bridges to follow it, because they drive fixed levels and would put a control bit above a kit
+* inverter's supply while vdd rises. The reset then puts the a-halves at vref, which lifts each top plate to about
+* 0.49 V before the first tracking phase.
+.ic v(xadc.top_p)=0 v(xadc.top_n)=0
 .ic v(xadc.xboot_p.boot_top)=0 v(xadc.xboot_p.boot_bottom)=0
 .ic v(xadc.xboot_n.boot_top)=0 v(xadc.xboot_n.boot_bottom)=0

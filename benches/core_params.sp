@@ -7,15 +7,27 @@ core parameters of the real-number model
 .include ../spice/sar_comparator.spice
 
 * frames, inputs and comparator clock
-* The sampled levels run as frames of the full transients: a hold cycle in which the input moves and the boot
-* capacitors recharge, then 156 ns of tracking. The offset trials push the frames past their end and start each
-* evaluation from an operating point with the top plates set by .ic.
-.param vcm=0.55 spread=1 rsource=200 tedge=100p teval=1
-.param tstart=20n tframe=187.5n tcycle=31.25n
-.param d0=-0.9 d1=-0.45 d2=0.45 d3=0.9 d4=0
-.param vtop_p={vcm+spread*d0/2} vtop_n={vcm-spread*d0/2}
+* The tracking part runs frames of the full transients: a hold cycle, then 156 ns of tracking. A full-scale sine at
+* 3/16 of the frame rate (1.0 MHz, next to the converter's Nyquist) is sampled at the end of 17 frames, so the
+* last 16 samples fall on 16 evenly spaced phases and the last one near the common mode, where the C256 step then
+* measures the attenuation. The offset trials push the frames past their end and start each evaluation from an
+* operating point with the top plates set by .ic.
+.param vcm=0.55 peak=1.0 rsource=200 tedge=100p teval=1
+.param tstart=20n tframe=187.5n tcycle=31.25n frames=17
+.param track_hz={3/(16*tframe)}
+.param track_phase={-2*3.14159265358979*track_hz*frames*tframe}
+.param vtop_p={vcm} vtop_n={vcm}
 .func frame(k) {tstart + k*tframe}
-.param tdown={frame(5) + 12.5n} tup={frame(5) + 37.5n}
+.param tdown={frame(frames) + 12.5n} tup={frame(frames) + 37.5n} tend={frame(frames) + 70n}
+.csparam track_vcm={vcm}
+.csparam track_peak={peak}
+.csparam track_hz={track_hz}
+.csparam track_phase={track_phase}
+.csparam track_start={tstart}
+.csparam track_frames={frames}
+.csparam track_down={tdown}
+.csparam track_up={tup}
+.csparam track_end={tend}
 
 * supplies and core, as in the full transients
 vdd_core vdd 0 {vdd}
@@ -41,23 +53,16 @@ vhi hi 0 {vdd}
 va256 a256 0 pwl(0 {vdd} {tdown} {vdd} {tdown+tedge} 0 {tup} 0 {tup+tedge} {vdd})
 vb256 b256 0 pwl(0 0 {tup} 0 {tup+tedge} {vdd})
 
-* inputs through the source resistance, each level set 5 ns into its frame's hold cycle
-vinp_src vinp_source 0 pwl(0 {vcm+spread*d0/2}
-+ {frame(1)+5n} {vcm+spread*d0/2} {frame(1)+6n} {vcm+spread*d1/2} {frame(2)+5n} {vcm+spread*d1/2} {frame(2)+6n} {vcm+spread*d2/2}
-+ {frame(3)+5n} {vcm+spread*d2/2} {frame(3)+6n} {vcm+spread*d3/2} {frame(4)+5n} {vcm+spread*d3/2} {frame(4)+6n} {vcm+spread*d4/2})
-vinn_src vinn_source 0 pwl(0 {vcm-spread*d0/2}
-+ {frame(1)+5n} {vcm-spread*d0/2} {frame(1)+6n} {vcm-spread*d1/2} {frame(2)+5n} {vcm-spread*d1/2} {frame(2)+6n} {vcm-spread*d2/2}
-+ {frame(3)+5n} {vcm-spread*d2/2} {frame(3)+6n} {vcm-spread*d3/2} {frame(4)+5n} {vcm-spread*d3/2} {frame(4)+6n} {vcm-spread*d4/2})
+* inputs through the source resistance
+vinp_src vinp_source 0 sin({vcm} {peak/2} {track_hz} {tstart} 0 {track_phase*180/3.14159265358979})
+vinn_src vinn_source 0 sin({vcm} {-peak/2} {track_hz} {tstart} 0 {track_phase*180/3.14159265358979})
 rinp vinp_source vinp {rsource}
 rinn vinn_source vinn {rsource}
 
 * controller outputs through the logic cell output resistance
-vsmp smp_logic 0 pwl(0 0
-+ {frame(0)+tcycle} 0 {frame(0)+tcycle+tedge} {vdd} {frame(1)} {vdd} {frame(1)+tedge} 0
-+ {frame(1)+tcycle} 0 {frame(1)+tcycle+tedge} {vdd} {frame(2)} {vdd} {frame(2)+tedge} 0
-+ {frame(2)+tcycle} 0 {frame(2)+tcycle+tedge} {vdd} {frame(3)} {vdd} {frame(3)+tedge} 0
-+ {frame(3)+tcycle} 0 {frame(3)+tcycle+tedge} {vdd} {frame(4)} {vdd} {frame(4)+tedge} 0
-+ {frame(4)+tcycle} 0 {frame(4)+tcycle+tedge} {vdd} {frame(5)} {vdd} {frame(5)+tedge} 0)
+* The pulses stop after the last frame, while smp is low, so that the plates stay held for the C256 step.
+vsmp smp_pulse 0 pulse(0 {vdd} {frame(0)+tcycle} {tedge} {tedge} {tframe-tcycle-tedge} {tframe})
+bsmp smp_logic 0 v = v(smp_pulse) * (time < {frame(frames)+tcycle/2} ? 1 : 0)
 rsmp smp_logic smp 1k
 vcmp_clk cmp_clk_logic 0 pwl(0 0 {teval} 0 {teval+tedge} {vdd})
 rcmp_clk cmp_clk_logic cmp_clk 1k
@@ -69,71 +74,68 @@ rcmp_clk cmp_clk_logic cmp_clk 1k
 
 .control
 * parts of the run; the bench script may narrow them and run the parts side by side
-set levels = 1
+set tracking = 1
 set offsets = 1
 set cmtags = ( 500 550 600 )
 
 let cm = 0
-let d = 0
 let vp = 0
 let vn = 0
 let lo = 0
 let hi = 0
 let mid = 0
 let trial = 0
-let level = 0
 let half = 0
 
-* sampled error of each switch at five input levels, 3 ns after each frame's sampling edge
-if $levels = 1
-save xadc.top_p xadc.top_n vref_source
-tran 0.5n 1025n
+* sampled plates of the tracked sine, 3 ns after each sampling edge
+* The post script takes each edge's time, where smp crosses half the supply, as the sampling instant, and reads
+* the input and its slope there from the sine printed below.
+if $tracking = 1
+save xadc.top_p xadc.top_n smp vref_source vdd
+tran 0.5n $&track_end
 
-* Retry once at another print step when the time step collapsed. The bootstrap's isolation-well diode stopped
-* one run in this way, and the same circuit ran through at 0.2 ns and at 1 ns. The run then says so.
+* Retry at other print steps while the time step collapsed. The bootstrap's isolation-well diode stopped some
+* runs about 13 ns into a tracking phase, and the same circuit ran through at another print step. The run then
+* says so.
 let reached = time[length(time) - 1]
-if reached < 1024n
-  destroy all
-  echo "retry_after_timestep = 1"
-  tran 0.2n 1025n
+foreach step 0.2n 1n 0.1n
+  if reached < track_end - 1n
+    destroy all
+    echo "retry_after_timestep = 1"
+    tran $step $&track_end
+    let reached = time[length(time) - 1]
+  end
 end
-let level = 0
-while level < 5
-  let const.d = -0.9
-  if level = 1
-    let const.d = -0.45
-  end
-  if level = 2
-    let const.d = 0.45
-  end
-  if level = 3
-    let const.d = 0.9
-  end
-  if level = 4
-    let const.d = 0
-  end
-  let const.vp = 0.55 + d/2
-  let const.vn = 0.55 - d/2
-  let held = 20n + (level + 1)*187.5n + 3n
+echo "track_vcm = $&track_vcm"
+echo "track_peak = $&track_peak"
+echo "track_hz = $&track_hz"
+echo "track_phase = $&track_phase"
+echo "track_start = $&track_start"
+let const.half = v(vdd)[0]/2
+let edge_number = 2
+while edge_number <= track_frames
+  let edge = -1
   let held_p = 10
   let held_n = 10
-  meas tran held_p find v(xadc.top_p) at=$&held
-  meas tran held_n find v(xadc.top_n) at=$&held
-  let error_p = held_p - vp
-  let error_n = held_n - vn
-  echo "sample_vin_p = $&vp"
-  echo "sample_error_p = $&error_p"
-  echo "sample_vin_n = $&vn"
-  echo "sample_error_n = $&error_n"
-  let level = level + 1
+  meas tran edge when v(smp)=$&half fall=$&edge_number
+  let held_at = edge + 3n
+  meas tran held_p find v(xadc.top_p) at=$&held_at
+  meas tran held_n find v(xadc.top_n) at=$&held_at
+  echo "track_edge = $&edge"
+  echo "track_held_p = $&held_p"
+  echo "track_held_n = $&held_n"
+  let edge_number = edge_number + 1
 end
 
-* top-node attenuation: the C256 swing on the last level's held plates, 20 ns after each edge
-meas tran low_p find v(xadc.top_p) at=990n
-meas tran low_n find v(xadc.top_n) at=990n
-meas tran high_p find v(xadc.top_p) at=1020n
-meas tran high_n find v(xadc.top_n) at=1020n
-meas tran vref_volts find v(vref_source) at=960n
+* top-node attenuation: the C256 swing on the last held plates, 20 ns and 25 ns after each edge
+let at_low = track_down + 20n
+let at_high = track_up + 25n
+let at_vref = track_down - 10n
+meas tran low_p find v(xadc.top_p) at=$&at_low
+meas tran low_n find v(xadc.top_n) at=$&at_low
+meas tran high_p find v(xadc.top_p) at=$&at_high
+meas tran high_n find v(xadc.top_n) at=$&at_high
+meas tran vref_volts find v(vref_source) at=$&at_vref
 let swing_p = high_p - low_p
 let swing_n = high_n - low_n
 echo "c256_swing_p = $&swing_p"
@@ -148,7 +150,7 @@ end
 * range is printed as railed, so that the bench script refuses it.
 if $offsets = 1
 alterparam tstart=1
-alterparam spread=0
+alterparam peak=0
 alterparam teval=2n
 foreach cmtag $cmtags
   let const.cm = $cmtag/1000

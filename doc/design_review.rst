@@ -10,7 +10,7 @@ measured on the extracted array and the schematic in the same run. Findings R1 t
 the plan. S1 and S2 come from a second review of the plan and the specification, in which nothing was simulated. L1 to L8
 come from a review of the first landing, read from its netlists, waveforms and CI run, with added runs of the
 comparator and of the crossings. H1 to H3 come from a review of the split-capacitor switching that replaced the
-first landing's monotonic scheme. V1, V2, V3 and V5 come from a review of the corner, array and model landings, with
+first landing's monotonic scheme. V1 to V8 come from a review of the corner, array and model landings, with
 added runs of the controller's synthesis and power. The tracking_stress figures of V3 come from the schematic with
 the extracted array, and the controller's from its routed netlist.
 
@@ -244,6 +244,46 @@ the extracted array, and the controller's from its routed netlist.
      - major
      - The lock now gives the reason, and signoff judges the row.
      - ``signoff run signoff/sar_cdac.toml``: SIGNOFF PASS, 0.093, 0.087 and 0.104 LSB at tt, ss_cold and ff_hot.
+   * - V4
+     - The model took the switch's error from five held DC inputs as a static cubic, so the tracking lag and its
+       change with the input, which grow with the input's slope, never reached model_sndr. The switch's distortion
+       had been measured at tt alone.
+     - major
+     - The core deck tracks a 1.0 MHz full-scale sine through 200 ohm with the whole core and samples it at 16
+       evenly spaced phases. The error is fitted as a cubic in the input plus the slope times a quadratic, and the
+       model takes each input's slope at its sampling edge. At tt the lag is 2.60 ns at 0.55 V and changes by 1.2
+       ns over the input range, with a fit residual of 49 uV rms.
+     - The model bench at every corner and seed. The sine bench prints the model's error on its own eight samples:
+       0.51 LSB on both at tt, 0.61 LSB on both at ff_hot, and 1.64 LSB on the transistors against 0.37 on the
+       model at ss_cold, where the first conversion after power-up is the outlier (``make sine-corners``). HD3 of
+       bootstrap_distortion is -75.7 dBFS at ss_cold and -72.3 dBFS at ff_hot.
+   * - V6
+     - The full transients started top_n at vdd - 255/512 vref by .ic so that the reset lift landed it at exactly
+       vdd, and bootstrap_stress pulled each held plate to a rail before tracking. Those starts, which no operation
+       reaches, were the only source of the switch's 0.10 to 0.16 mV above vdd.
+     - minor
+     - The full transients start from power-up with the top plates and boot capacitors at 0 V. bootstrap_stress
+       runs in the converter with its controller: power-up, the full-scale sine from 200 ohm and 0 ohm, an input
+       driven to either rail through 200 ohm, and a reset in mid-conversion.
+     - bootstrap_stress at ff_hot and at ss, 1.32 V, -20 C: within the full-scale input range every pair stays
+       within vdd (nearest 8.6 mV below, at ff_hot). With an input at a rail the plate sampled at 0 V dips to
+       -0.12 and -0.24 V while every driver returns in the hold cycle, and the switch sees 1.443 and 1.564 V from
+       drain to source, listed in ``signoff/pending``. The dc bench at tt keeps its eight conversions (0.405 LSB).
+   * - V7
+     - The Makefile ignored xschem's exit code while netlisting sar_driver through a wrapper with four open pins, so
+       a real error in the schematic would have passed.
+     - minor
+     - The wrapper places an input or output pin on each pin of the symbol, so it netlists without an error, and a
+       non-zero exit or any line with "error" in xschem's log fails the netlist.
+     - ``make netlists``.
+   * - V8
+     - The comparator decides slowest at ss, 1.08 V, 85 C (5.37 ns), a crossing that no run covered, and the
+       preamp's tail capacitor was said to be about 31 fF where the 8 by 8 um cap_cmim is about 96 fF.
+     - minor
+     - ``sweeps/crossings.toml`` gains the corner ss_hot, at which ``make crossings`` runs comparator_offset and
+       comparator_noise, and the comment gives about 96 fF.
+     - ``make crossings`` at ss_hot: decision time 5.37 ns at 1 mV beyond the offset (budget 8 ns), noise 267 uV
+       rms, an estimate from .noise (limit 450 uV).
 
 Planted faults
 --------------

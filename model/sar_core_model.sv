@@ -6,6 +6,8 @@ module sar_core_model (
     input  real         vref,
     input  real         vinp,
     input  real         vinn,
+    input  real         vinp_slope,
+    input  real         vinn_slope,
     input  logic        smp,
     input  logic        cmp_clk,
     input  logic [42:0] dac_p,
@@ -22,6 +24,7 @@ module sar_core_model (
   // Side 0 is p, side 1 is n
   real gain[2][PARTS];
   real switch_error[2][4];
+  real switch_slope[2][3];
   real ktc[2];
   real common_point[3];
   real offset_point[3];
@@ -86,6 +89,10 @@ module sar_core_model (
       switch_error[P][j] = take($sformatf("sw_p_%0d", j));
       switch_error[N][j] = take($sformatf("sw_n_%0d", j));
     end
+    for (int j = 0; j < 3; j++) begin
+      switch_slope[P][j] = take($sformatf("sw_p_slope_%0d", j));
+      switch_slope[N][j] = take($sformatf("sw_n_slope_%0d", j));
+    end
     ktc[P] = take("ktc_p");
     ktc[N] = take("ktc_n");
     for (int j = 0; j < 3; j++) begin
@@ -127,9 +134,11 @@ module sar_core_model (
     return radius * $cos(angle);
   endfunction
 
-  // Sampled error of the switch against input, e = c0 + c1 v + c2 v^2 + c3 v^3
-  function automatic real sampled_error(input int side, input real v);
-    return switch_error[side][0] + v * (switch_error[side][1] + v * (switch_error[side][2] + v * switch_error[side][3]));
+  // Sampled error of the switch against input and slope, e = c0 + c1 v + c2 v^2 + c3 v^3 + s (k0 + k1 v + k2 v^2)
+  // The slope term is the tracking lag and the turn-off delay, each changing with the input.
+  function automatic real sampled_error(input int side, input real v, input real s);
+    return switch_error[side][0] + v * (switch_error[side][1] + v * (switch_error[side][2] + v * switch_error[side][3]))
+           + s * (switch_slope[side][0] + v * (switch_slope[side][1] + v * switch_slope[side][2]));
   endfunction
 
   // Step gains summed over the parts moved since sampling
@@ -164,9 +173,9 @@ module sar_core_model (
 
   always @(negedge smp) begin
     if (tracked) begin
-      held[P] = vinp + sampled_error(P, vinp);
+      held[P] = vinp + sampled_error(P, vinp, vinp_slope);
       held[P] += ktc[P] * gaussian();
-      held[N] = vinn + sampled_error(N, vinn);
+      held[N] = vinn + sampled_error(N, vinn, vinn_slope);
       held[N] += ktc[N] * gaussian();
       sampled[P] = dac_p;
       sampled[N] = dac_n;

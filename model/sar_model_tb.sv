@@ -15,6 +15,8 @@ module sar_model_tb;
   real  vref = 1.0;
   real  vinp = 0.55;
   real  vinn = 0.55;
+  real  vinp_slope = 0.0;
+  real  vinn_slope = 0.0;
 
   logic        cmp_p, cmp_n, smp, cmp_clk, valid;
   logic [42:0] dac_p, dac_n;
@@ -28,15 +30,18 @@ module sar_model_tb;
 
   real input_p[$];
   real input_n[$];
+  real slope_p[$];
+  real slope_n[$];
   int  codes_fd;
   int  written = 0;
   int  cycles = 0;
 
   // Read the inputs and step through them, one a frame
+  // A line holds vinp and vinn in volts, and may add the slope of each at the sampling edge in volts a second.
   initial begin : run
     string file, line, word;
-    real   p, n;
-    int    fd, setting;
+    real   p, n, dp, dn;
+    int    fd, setting, count;
 
     if (!$value$plusargs("inputs=%s", file)) $fatal(1, "sar_model: no +inputs=FILE");
     fd = $fopen(file, "r");
@@ -44,10 +49,21 @@ module sar_model_tb;
     while ($fgets(line, fd) != 0) begin
       word = "";
       if ($sscanf(line, "%s", word) != 1 || word.len() == 0 || word[0] == "#") continue;
-      if ($sscanf(line, "%s %s %s", word, word, word) == 3 || $sscanf(line, "%g %g", p, n) != 2)
-        $fatal(1, "sar_model: %s: expected 'vinp vinn' in: %s", file, line);
+      // Read four values, else two; $sscanf may return -1 where a line ends before its format does
+      count = $sscanf(line, "%g %g %g %g", p, n, dp, dn);
+      if (count == 4 && $sscanf(line, "%s %s %s %s %s", word, word, word, word, word) == 5) count = 5;
+      if (count != 4) begin
+        dp = 0.0;
+        dn = 0.0;
+        count = $sscanf(line, "%g %g", p, n);
+        if (count == 2 && $sscanf(line, "%s %s %s", word, word, word) == 3) count = 3;
+      end
+      if (count != 2 && count != 4)
+        $fatal(1, "sar_model: %s: expected 'vinp vinn' or 'vinp vinn slope_p slope_n' in: %s", file, line);
       input_p.push_back(p);
       input_n.push_back(n);
+      slope_p.push_back(dp);
+      slope_n.push_back(dn);
     end
     $fclose(fd);
     if (input_p.size() == 0) $fatal(1, "sar_model: %s holds no inputs", file);
@@ -66,6 +82,8 @@ module sar_model_tb;
     foreach (input_p[k]) begin
       vinp = input_p[k];
       vinn = input_n[k];
+      vinp_slope = slope_p[k];
+      vinn_slope = slope_n[k];
       @(negedge smp);
       @(negedge clk);
     end

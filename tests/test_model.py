@@ -112,6 +112,29 @@ def test_switch_error_is_taken_at_each_side_input():
     assert len(mismatches(RAMP, codes)) > len(RAMP) / 2
 
 
+@pytest.mark.parametrize("sign", [1, -1], ids=["lag", "lead"])
+def test_switch_slope_term_is_taken_at_each_side_slope(sign):
+    params = ideal_params()
+    params.update(sw_p_slope_0=sign * -2e-9, sw_p_slope_1=sign * -1.5e-9, sw_p_slope_2=sign * 0.5e-9)
+    params.update(sw_n_slope_0=sign * -1e-9, sw_n_slope_1=sign * 1e-9, sw_n_slope_2=sign * -0.8e-9)
+    slope = 2e6
+    inputs = [(vinp, vinn, slope, -slope) for vinp, vinn in differential(RAMP)]
+    codes = convert(params, inputs)
+
+    def sampled(vin, rate, side):
+        return vin + rate * sum(params[f"sw_{side}_slope_{power}"] * vin**power for power in range(3))
+
+    held = [sampled(vinp, slope_p, "p") - sampled(vinn, slope_n, "n") for vinp, vinn, slope_p, slope_n in inputs]
+    assert mismatches(held, codes) == []
+    assert len(mismatches(RAMP, codes)) > len(RAMP) / 2
+    assert convert(params, differential(RAMP)) == convert(ideal_params(), differential(RAMP))
+
+
+def test_input_line_of_three_values_raises():
+    with pytest.raises(RecordError):
+        convert(ideal_params(), [(0.6, 0.5, 1e6)])
+
+
 def test_offset_follows_the_common_mode():
     params = ideal_params()
     params.update(vos_0=-1.0 * LSB_V, vos_1=0.0, vos_2=3.0 * LSB_V)

@@ -6,6 +6,7 @@ import pytest
 
 from sar_analysis.records import RecordError
 from sar_analysis.stress import read_raw, read_subcircuit, worst_pairs
+from sar_analysis.stress_post import split, worst_by_device
 
 NETLIST = """* two devices
 .subckt cell vdd vss smp vin vout
@@ -80,3 +81,28 @@ def test_binary_raw_is_read(tmp_path):
     (values,) = read_raw(path)
     assert list(values["time"]) == [0.0, 1e-9]
     assert list(values["v(a)"]) == [0.25, 0.75]
+
+
+def test_worst_pair_of_each_device():
+    results = [(-0.20, 1.0, 1e-9, "x1.xa", "gs", "sine_200"),
+               (-0.05, 1.15, 2e-9, "x1.xa", "ds", "rails"),
+               (-0.10, 1.1, 3e-9, "x1.xb", "gd", "reset")]
+    worst = worst_by_device(results)
+    assert [(device, pair) for _, _, _, device, pair, _ in worst] == [("x1.xa", "ds"), ("x1.xb", "gd")]
+
+
+def test_port_on_ground_reads_zero():
+    values = plot([0.0, 1.0, 1.7], [0.0, 1.0, 0.6])
+    del values["v(vss)"]
+    ports, devices = read_subcircuit(NETLIST, "cell")
+    found = worst_pairs(values, "x1", ports, ["vdd", "0", "smp", "vin", "vout"], devices)
+    spans = {(device, pair): span for _, span, _, device, pair in found}
+    assert spans[("x1.xmswitch", "gb")] == pytest.approx(0.0)
+    assert spans[("x1.xmswitch", "db")] == pytest.approx(0.5)
+
+
+def test_record_is_cut_at_each_state():
+    record = {"time": [0.0, 1e-9, 2e-9, 3e-9, 4e-9], "v(a)": [0.0, 0.1, 0.2, 0.3, 0.4]}
+    first, second = split(record, [-1e-9, 2e-9])
+    assert list(first["v(a)"]) == [0.0, 0.1]
+    assert list(second["time"]) == [2e-9, 3e-9, 4e-9]

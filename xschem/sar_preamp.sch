@@ -111,7 +111,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 250 320 0 1 {name=l25 sel=true lab=tail}
 C {lab_pin.sym} 250 380 0 1 {name=l26 sel=true lab=vss}
-T {Tail capacitor, about 31 fF. It halves the clock
+T {Tail capacitor, about 96 fF. It halves the clock
 feedthrough of M3, which took the tail 67 mV below vss
 at the end of evaluation and put 1.35 V across the pair
 at ff, 85 C, 1.32 V.} 300 330 0 0 0.2 0.2 {}

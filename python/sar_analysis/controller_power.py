@@ -224,13 +224,16 @@ def check_codes(text):
     return [codes[frame] for frame in range(len(INPUTS))]
 
 
-def run(command, log, what):
+def run(command, log, what, minutes=MINUTES, **options):
+    """Run a tool, keep its output in log and return its standard output; a tool that hangs past minutes fails,
+    and minutes of None waits for it."""
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=MINUTES * 60)
+        result = subprocess.run(command, capture_output=True, text=True,
+                                timeout=None if minutes is None else minutes * 60, **options)
     except FileNotFoundError:
         raise records.RecordError(f"{command[0]} is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise records.RecordError(f"{what} took over {MINUTES} minutes") from None
+        raise records.RecordError(f"{what} took over {minutes} minutes") from None
     log.write_text(result.stdout + result.stderr)
     if result.returncode:
         raise records.RecordError(f"{what} stopped with code {result.returncode}; see {log}")

@@ -24,6 +24,7 @@ RAMP_POINTS = 12288
 SINE_PEAK = 0.96
 SINE_POINTS = 4096
 SINE_CYCLES = 2039
+SAMPLE_HZ = 2e6
 SINE_PHASES = (0.0, 2 * math.pi / 3, 4 * math.pi / 3)
 
 
@@ -43,9 +44,11 @@ def ramp():
 
 
 def sine(phase):
-    """A coherent full-scale sine near Nyquist, one sample a frame."""
+    """A coherent full-scale sine near Nyquist, one sample a frame, with each side's slope at its sample."""
     angles = 2 * math.pi * SINE_CYCLES * np.arange(SINE_POINTS) / SINE_POINTS + phase
-    return [(VCM + SINE_PEAK * s / 2, VCM - SINE_PEAK * s / 2) for s in np.sin(angles)]
+    rate = SINE_PEAK / 2 * 2 * math.pi * SAMPLE_HZ * SINE_CYCLES / SINE_POINTS
+    return [(VCM + SINE_PEAK * s / 2, VCM - SINE_PEAK * s / 2, rate * c, -rate * c)
+            for s, c in zip(np.sin(angles), np.cos(angles))]
 
 
 def ramp_records(run, measured, base_seed, plain):
@@ -93,6 +96,10 @@ def main():
     for point in range(3):
         print(f"offset_mv_cm{params[f'cm_{point}'] * 100:03.0f} = {params[f'vos_{point}'] * 1e3:.6g}")
     print(f"noise_uv = {params['noise'] * 1e6:.6g}")
+    for side in SIDES:
+        lag = -params[f"sw_{side}_slope_0"] - params[f"sw_{side}_slope_1"] * VCM - params[f"sw_{side}_slope_2"] * VCM**2
+        print(f"switch_lag_ns_{side} = {lag * 1e9:.6g}")
+        print(f"switch_residual_uv_{side} = {measured['switch_residual'][side] * 1e6:.6g}")
     print(f"unit_sigma_pct = {measured['sigma'] * 100:.6g}")
 
     # mismatch yield and the INL spread of both modes
@@ -112,7 +119,7 @@ def main():
         sndr.append(result["sndr_db"])
         print(f"sndr_db_phase{number} = {result['sndr_db']:.6g}")
         print(f"sfdr_db_phase{number} = {result['sfdr_db']:.6g}")
-    print(f"sine_hz = {2e6 * SINE_CYCLES / SINE_POINTS:.6g}")
+    print(f"sine_hz = {SAMPLE_HZ * SINE_CYCLES / SINE_POINTS:.6g}")
     print(f"sndr_db = {min(sndr):.6g}")
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -11,12 +11,14 @@ from .noise import BOLTZMANN, worst
 from .noise_post import analyse as noise_sigmas
 from .model_run import COMMON_MODES as COMMON_VOLTS, set_gains
 from .parts import C256A, C256B, COUNT, TOTAL_UNITS
+from . import switch_error
 
 SIDES = "pn"
 
 # offset search tags in mV; the middle one is the input common mode, where the dc bench searches alone
 COMMON_MODES = tuple((f"{round(volts * 1000)}", volts) for volts in COMMON_VOLTS)
 INPUT_MODE = COMMON_MODES[1][0]
+TRACK_SAMPLES = 16
 CORE_ARRAY = "xadc.xdac_{side}.xcdac"
 
 
@@ -26,15 +28,15 @@ def decks(run, units, random=True, tags=None):
     The cdac deck weighs the nominal drawn array, with the capacitor section's mismatch left out, because the
     model draws its own mismatch on these weights. The noise deck takes nominal devices, because it measures the
     preamp's gain with 1 mV at its input, which the offset of a mismatch draw would swamp. The core deck runs as
-    one part for the sampled levels and one for each common mode of the offset search, each with the core as its
+    one part for the tracked sine and one for each common mode of the offset search, each with the core as its
     first instance, so that every part takes the conversions' draws.
     """
     draws = core_draw_prints(units)
     runs = [Deck(BENCHES / "cdac.sp", "cdac", cap_header(run, mismatch=False), draw_prints(units, "xdut")),
-            Deck(BENCHES / "core_params.sp", "core_levels", control=draws, settings={"offsets": "0"})]
+            Deck(BENCHES / "core_params.sp", "core_tracking", control=draws, settings={"offsets": "0"})]
     for tag in tags or [tag for tag, _ in COMMON_MODES]:
         runs.append(Deck(BENCHES / "core_params.sp", f"core_offset_{tag}", control=draws,
-                         settings={"levels": "0", "cmtags": f"( {tag} )"}))
+                         settings={"tracking": "0", "cmtags": f"( {tag} )"}))
     if random:
         runs.append(Deck(BENCHES / "unit_draws.sp", "unit_draws", cap_header(run, mismatch=True),
                          draw_prints(units, "xdut")))
@@ -72,21 +74,33 @@ def core_draws(log):
     return {side: read_draws(log, CORE_ARRAY.format(side=side)) for side in SIDES}
 
 
+def tracked(log, figures, text):
+    """Input, slope and sampled error of each switch at the 16 sampling edges of the tracked sine."""
+    sine = {name: records.need(figures, f"track_{name}") for name in ("vcm", "peak", "hz", "phase", "start")}
+    edges = every_value(text, "track_edge")
+    if len(edges) != TRACK_SAMPLES:
+        raise records.RecordError(f"{log} holds {len(edges)} sampling edges of the tracked sine, not {TRACK_SAMPLES}")
+    if edges[0] <= sine["start"] or any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise records.RecordError(f"{log} holds sampling edges out of order or before the sine starts")
+
+    samples = {}
+    for side, sign in zip(SIDES, (1, -1)):
+        held = every_value(text, f"track_held_{side}")
+        if len(held) != TRACK_SAMPLES:
+            raise records.RecordError(f"{log} holds {len(held)} sampled plates of side {side}, not {TRACK_SAMPLES}")
+        inputs, slopes = switch_error.sine_inputs(edges, sine["vcm"], sign * sine["peak"] / 2, sine["hz"],
+                                                  sine["phase"], sine["start"])
+        samples[side] = (inputs, slopes, [plate - level for plate, level in zip(held, inputs)])
+    return samples
+
+
 def core(logs, tags):
-    """Sampled switch error, C256 swing and comparator offsets of the whole core, and the unit draws of both
+    """Tracked-sine switch samples, C256 swing and comparator offsets of the whole core, and the unit draws of both
     arrays. Every part of the core deck must hold the same draws."""
-    log = logs["core_levels"]
+    log = logs["core_tracking"]
     text = log.read_text(errors="replace")
     figures = records.read_figures(log)
-
-    # the five sampled levels, in the order printed
-    samples = {}
-    for side in SIDES:
-        inputs = every_value(text, f"sample_vin_{side}")
-        errors = every_value(text, f"sample_error_{side}")
-        if len(inputs) != 5 or len(errors) != 5:
-            raise records.RecordError(f"{log} holds {len(errors)} sampled levels of side {side}, not 5")
-        samples[side] = list(zip(inputs, errors))
+    samples = tracked(log, figures, text)
 
     draws = core_draws(log)
     offsets = {}
@@ -132,12 +146,6 @@ def side_weights(nominal, unit_nominal, units, draws):
     return weights
 
 
-def cubic(samples):
-    """Least-squares cubic of sampled error against input, as c0 to c3."""
-    inputs, errors = zip(*samples)
-    return list(np.polyfit(inputs, errors, 3)[::-1])
-
-
 def measure(run, random=True, extra=(), units=None):
     """Every parameter of the model at this run, with notes naming the deck that gave each, and the logs of the
     decks, extra ones included, all run side by side.
@@ -156,6 +164,7 @@ def measure(run, random=True, extra=(), units=None):
     params = {}
     weights = {}
     attenuations = {}
+    residuals = {}
     for side in SIDES:
         weights[side] = side_weights(nominal, unit_nominal, units, found["draws"][side])
 
@@ -163,8 +172,12 @@ def measure(run, random=True, extra=(), units=None):
         moved = sum(weights[side][index] for index in (*C256A, *C256B))
         attenuation = TOTAL_UNITS * found["swing"][side] / (found["vref"] * moved)
         set_gains(params, side, attenuation, weights[side])
-        for power, value in enumerate(cubic(found["samples"][side])):
+        static, slope, residual = switch_error.fit(*found["samples"][side])
+        for power, value in enumerate(static):
             params[f"sw_{side}_{power}"] = value
+        for power, value in enumerate(slope):
+            params[f"sw_{side}_slope_{power}"] = value
+        residuals[side] = residual
 
         # kT/C of the whole top node
         array = sum(found["draws"][side].values())
@@ -180,7 +193,9 @@ def measure(run, random=True, extra=(), units=None):
         f"measured at {run.label}, {run.temp:g} C, vdd {run.vdd:g} V",
         "g: cdac.sp on the drawn array (mismatch left out) times each part's unit draws in core_params.sp,"
         " times the attenuation from the C256 swing in core_params.sp",
-        "sw: cubic fit of the sampled error of each switch at five levels in core_params.sp",
+        "sw: the sampled error of each switch on a tracked 1 MHz sine at 16 phases in core_params.sp, fitted as a"
+        " cubic in the input plus the input's slope times a quadratic; rms residual "
+        + ", ".join(f"{side} {residuals[side] * 1e6:.3g} uV" for side in SIDES),
         "ktc: kT/C of the array draws in core_params.sp over the attenuation",
         "vos: comparator offset bisected in core_params.sp at "
         + ("0.5, 0.55 and 0.6 V" if random else "0.55 V alone, taken flat"),
@@ -191,5 +206,6 @@ def measure(run, random=True, extra=(), units=None):
     else:
         notes += ["noise: left out, as in the noiseless transient; unit sigma not measured"]
     measured = {"params": params, "notes": notes, "nominal": nominal, "sigma": sigma, "weights": weights,
-                "attenuation": attenuations, "draws": found["draws"]}
+                "attenuation": attenuations, "draws": found["draws"],
+                "switch_residual": residuals}
     return measured, logs

@@ -22,6 +22,8 @@ def ideal_params(gain=1.0, offset_lsb=0.0):
         set_gains(params, side, 1 / gain, UNITS)
         for power in range(4):
             params[f"sw_{side}_{power}"] = 0.0
+        for power in range(3):
+            params[f"sw_{side}_slope_{power}"] = 0.0
         params[f"ktc_{side}"] = 0.0
     for point, common in enumerate(COMMON_MODES):
         params[f"cm_{point}"] = common
@@ -43,7 +45,13 @@ def write_params(path, params, notes=()):
 
 
 def write_inputs(path, inputs):
-    Path(path).write_text("".join(f"{float(vinp)!r} {float(vinn)!r}\n" for vinp, vinn in inputs))
+    """Write (vinp, vinn) pairs, or (vinp, vinn, slope_p, slope_n) with the slopes in volts a second."""
+    lines = []
+    for values in inputs:
+        if len(values) not in (2, 4):
+            raise RecordError(f"an input holds {len(values)} values, not 2 or 4")
+        lines.append(" ".join(repr(float(value)) for value in values) + "\n")
+    Path(path).write_text("".join(lines))
 
 
 def run_binary(params, inputs, seed, noise, plain, folder):
@@ -77,7 +85,8 @@ def run_binary(params, inputs, seed, noise, plain, folder):
 
 
 def convert(params, inputs, seed=1, noise=True, plain=False, folder=None):
-    """Convert (vinp, vinn) pairs on the model and return the codes in input order."""
+    """Convert (vinp, vinn) pairs, or (vinp, vinn, slope_p, slope_n) with the slopes in volts a second at the
+    sampling edge, on the model and return the codes in input order."""
     if not BINARY.is_file():
         raise RecordError(f"{BINARY} does not exist; run make model")
     inputs = list(inputs)

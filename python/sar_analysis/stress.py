@@ -109,9 +109,9 @@ def worst_pairs(plot, instance, ports, connections, devices):
     supply = plot["v(vdd)"]
 
     def voltage(net):
-        if net in ("0", "gnd"):
-            return [0.0] * len(time)
         name = connections[ports.index(net)] if net in ports else f"{instance}.{net}"
+        if net in ("0", "gnd") or name in ("0", "gnd"):
+            return [0.0] * len(time)
         if f"v({name})" not in plot:
             raise RecordError(f"the record has no node {name}")
         return plot[f"v({name})"]

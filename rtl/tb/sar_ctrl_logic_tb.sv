@@ -33,6 +33,8 @@ module sar_ctrl_logic_tb;
   real  vref = 1.0;
   real  vinp = COMMON;
   real  vinn = COMMON;
+  real  vinp_slope = 0.0;
+  real  vinn_slope = 0.0;
 
   logic        cmp_p, cmp_n, smp, cmp_clk, valid;
   logic [42:0] dac_p, dac_n;

@@ -31,57 +31,61 @@ through the kit's stock OpenROAD flow. Everything not met or not built yet is li
 
 ## Results
 
+`doc/datasheet.md` holds the key parameters, pins, timing, modes, power by block and the main curves. The table
+below gives each row of the specification and the other figures that the design was judged on.
+
 The figures of the dc, sine, zero and dac_step benches come from the extracted array with the other blocks on the
-schematic, and the array's own figures from the extracted array alone. The comparator and bootstrap figures come from
-the schematic with estimated wire loads, and the crossings from `make crossings` with the estimated array wiring of
-an earlier commit. The model rows come from the real-number model with its parameters measured in the same run on
-the extracted array and the schematic. The dc, sine, comparator and bootstrap rows come from
-`signoff run signoff/sar_adc.toml --only spec` on the commit that brought the drawn array, the array's figures from
-`signoff run signoff/sar_cdac.toml`, the model and agreement figures from the whole
-`.ci/run` on a clean clone of the commit that brought the model's search and ramp to their present size, and the
-other figures from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER`. The power, logic and flow figures come
-from the whole `.ci/run` on a clean clone of the commit that brought the decoded controller (16 minutes on 8 cores),
-the controller's power from its routed netlist and the core's from the transient of the schematic with the
-extracted array. The tracking_stress figures come from `signoff sim` at ss_cold with `--at vdd=1.32` and at ff_hot
-on the same controller, outside CI.
+schematic, and the array's own figures from the extracted array alone. The comparator and bootstrap_distortion figures
+come from the schematic with estimated wire loads, and bootstrap_stress, reset_stress and tracking_stress run in the
+converter with the extracted array. The model rows come from the real-number model with its parameters measured in
+the same run on the extracted array and the schematic. Unless a row names another run, a figure comes from
+`signoff sim signoff/sar_adc.toml BENCH --corner CORNER --samples 0` on the nominal mismatch draw, run on the tree of
+the commit that brought the tracked-sine switch error and the datasheet. The figures on the fixed-seed mismatch draws
+are printed by each CI run and are not copied here. The array's figures come from `signoff run
+signoff/sar_cdac.toml`, the comparator offset sigma from a 30-seed run, the zero, dac_step and comparator input
+capacitance figures from runs on earlier commits whose blocks have not changed since, and the logic, flow and
+controller power figures from the whole `.ci/run` on a clean clone of the commit that brought the decoded controller.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| conversions of the eight DC inputs, first after reset included | 8 at tt, ss_cold and ff_hot and on four mismatch draws | at least 8 | dc |
-| comparator input-referred noise, an estimate from .noise, worst of 0.5, 0.55 and 0.6 V | 224 uV rms at tt, 196 at ss_cold, 280 at ff_hot | at most 450 | comparator_noise |
-| largest distance from the best-fit line, eight DC inputs | 0.40 LSB at tt and ss_cold, 0.58 at ff_hot, at most 0.46 on four mismatch draws | at most 2 | dc |
-| gain error, untrimmed | 1.41 % at tt and ss_cold, 1.69 % at ff_hot, 1.41 to 1.56 % on the draws | within 2 % | dc |
-| offset, untrimmed | 0 LSB at the three corners, -1.5 to 1.5 LSB on the draws | within 6 LSB | dc |
-| sine error, eight samples at 0.95 MHz, 0.96 V peak differential | 0.51 LSB | at most 1.5 | sine, tt |
-| top-plate common mode at the 80 decisions of the dc run | spread 2.16 mV at tt (2.16 to 2.41 mV over corners and draws) | | dc |
-| CRS reversals in the eight conversions | 76 at tt | | dc |
-| total power, core from the transient and the routed controller from OpenSTA as shipped | 78.3 uW at tt: 14.1 uW from vdd, 6.5 uW from vref, 57.7 uW controller | at most 120 | dc, tt |
-| model against transistor codes, eight DC inputs, parameters from the same run | 0 LSB rms at tt and ss_cold, 0.5 at ff_hot, 0 to 0.5 on four mismatch draws at tt | at most 1 | dc |
-| model mismatch draws within 0.6 LSB DNL and 0.8 LSB INL, best fit, of 200 | 199 and 200 at tt, 200 and 200 at ss_cold, 199 and 200 at ff_hot, on mismatch seeds 1 and 2 | at least 196 | model |
-| model SNDR, 0.96 V peak at 995.6 kHz, worst of three start phases | 60.63 and 60.91 dB at tt, 60.66 and 60.93 at ss_cold, 60.27 and 60.44 at ff_hot | at least 57, stretch 59 | model |
-| model INL sigma with CRS over plain switching, same 200 draws | 0.79 to 0.82 (stretch unmet) | stretch at most 0.5 | model |
+| conversions of the eight DC inputs, first after power-up and reset included | 8 at tt, ss_cold and ff_hot | at least 8 | dc |
+| comparator input-referred noise, an estimate from .noise, worst of 0.5, 0.55 and 0.6 V | 224 uV rms at tt, 196 at ss_cold, 280 at ff_hot, 267 at ss, 1.08 V, 85 C | at most 450 | comparator_noise, `make crossings` |
+| largest distance from the best-fit line, eight DC inputs | 0.40 LSB at tt and ss_cold, 0.58 at ff_hot | at most 2 | dc |
+| gain error, untrimmed | 1.41 % at tt and ss_cold, 1.69 % at ff_hot | within 2 % | dc |
+| offset, untrimmed | 0 LSB at the three corners | within 6 LSB | dc |
+| sine error, eight samples at 0.95 MHz, 0.96 V peak differential | 0.51 LSB at tt; 1.64 at ss_cold (first conversion after power-up, see `doc/notes/sine_corners.md`) and 0.61 at ff_hot | at most 1.5 at tt | sine, `make sine-corners` |
+| the model on the sine's eight samples, parameters from the same run | 0.51 LSB at tt, 0.37 at ss_cold, 0.61 at ff_hot; codes equal to the transistors' at tt and ff_hot | | sine, `make sine-corners` |
+| top-plate common mode at the 80 decisions of the dc run | spread 2.20 mV at tt, 2.19 at ss_cold, 2.20 at ff_hot | | dc |
+| CRS reversals in the eight conversions | 76 at each corner | | dc |
+| total power, core from the transient and the routed controller from OpenSTA as shipped | 78.2 uW at tt: 14.1 uW from vdd, 6.4 uW from vref, 57.7 uW controller | at most 120 | dc, tt |
+| model against transistor codes, eight DC inputs, parameters from the same run | 0 LSB rms at tt, 0.5 at ss_cold, 0.61 at ff_hot | at most 1 | dc |
+| model mismatch draws within 0.6 LSB DNL and 0.8 LSB INL, best fit, of 200 | 200 at tt, 200 at ss_cold, 198 at ff_hot | at least 196 | model |
+| model SNDR, 0.96 V peak at 995.6 kHz, worst of three start phases | 60.68 dB at tt, 60.85 at ss_cold, 60.11 at ff_hot | at least 57, stretch 59 | model |
+| model INL sigma with CRS over plain switching, same 200 draws | 0.76 at tt, 0.73 at ss_cold, 0.84 at ff_hot (stretch unmet) | stretch at most 0.5 | model |
+| switch's sampled-error lag at 0.55 V, from the tracked sine | 2.60 ns at tt, 4.48 at ss_cold, 2.10 at ff_hot; fit residual 45 to 87 uV rms | | model |
 | code at 0 V differential input | 512 | 511 or 512 | zero, tt |
 | top-node parasitic (extracted array, switch, comparator and estimated route) | 1.49 % of Ctot at tt, 1.38 % at ss_cold, 1.59 % at ff_hot (over budget) | budget 1.5 % at cap_bcs | dac_step |
 | largest DNL of the switching sequence with the weights of the extracted array | 0.093 LSB at tt, 0.087 at ss_cold, 0.104 at ff_hot | at most 0.6 | cdac (`signoff run signoff/sar_cdac.toml`) |
 | array area, dummy ring and buses included | 12,628 um² (115.8 by 109.1 um) | | sar_cdac.area_um2 |
 | array wiring capacitance | 1,678 fF in all, 21.3 fF from the top plate to vss | | sar_cdac.wiring_fF |
 | comparator offset sigma, 30 fixed seeds | 3.31, 3.36 and 3.42 mV at 0.5, 0.55 and 0.6 V; change over common mode at most 0.53 mV | 3.5 mV; 2 mV | comparator_offset, tt, samples 30 |
-| comparator decision time at 1 mV beyond its offset, 0.5 V | 3.75 ns at tt, 4.79 ns at ss_cold, 4.73 ns at ss, 1.32 V, -20 C | at most 8 ns | comparator_offset |
+| comparator decision time at 1 mV beyond its offset, 0.5 V | 3.75 ns at tt, 4.79 ns at ss_cold, 5.37 ns at ss, 1.08 V, 85 C | at most 8 ns | comparator_offset, `make crossings` |
 | comparator input capacitance in reset, power | 9.0 fF, 9.6 uW at tt | about 10 fF, about 10 uW | comparator_offset, tt |
-| worst terminal pair of the bootstrap devices above vdd | 0.14 mV at ff_hot, 0.16 mV at ss, 1.32 V, -20 C (missed) | 0 | bootstrap_stress |
-| bootstrap tracking time constant, power of both switches | 2.2 ns and 8.0 uW at ff_hot | at most 10 ns; about 8 uW at tt | bootstrap_stress |
-| bootstrap third harmonic, full scale at 0.95 MHz | -73.9 dBFS at tt | at most -70 dBFS | bootstrap_distortion |
-| comparator input pair across a reset in mid-conversion | 1.338 V drain to source at ff_hot (missed), from the controller before the drivers returned in the hold cycle | at most vdd | reset_stress |
-| comparator input pair over the tracking edge after a full-scale conversion | 1.290 V gate to drain at ss, 1.32 V, -20 C and 1.299 V at ff_hot; 1.342 and 1.338 V drain to source (missed) | at most vdd | tracking_stress |
-| controller power at tt from OpenSTA, routed, eight dc frames in Icarus | 57.7 uW with the Liberty as shipped, 44.4 uW from its state-conditioned groups alone | budget 60 uW | `make controller-power` |
+| bootstrap device pairs, inputs within 0.05 to 1.05 V, power-up, sine from 200 and 0 ohm, reset in mid-conversion | every pair within vdd, nearest 8.6 mV below at ff_hot and 44 mV below at ss, 1.32 V, -20 C | at most vdd | bootstrap_stress |
+| bootstrap device pairs, one input at a rail through 200 ohm | switch drain to source 1.443 V at ff_hot and 1.564 V at ss, 1.32 V, -20 C (missed) | at most vdd | bootstrap_stress |
+| bootstrap tracking time constant in the first frame after power-up, power of both switches | 2.66 ns and 8.0 uW at ff_hot, 9.50 ns at ss_cold | at most 10 ns; about 8 uW at tt | bootstrap_stress |
+| bootstrap third harmonic, full scale at 0.95 MHz | -73.9 dBFS at tt, -75.7 at ss_cold, -72.3 at ff_hot | at most -70 dBFS | bootstrap_distortion, `make sine-corners` |
+| comparator input pair across a reset in mid-conversion and over the tracking edge after a full-scale conversion | 1.300 V gate to drain and 1.337 V drain to source (missed) at ff_hot; 1.290 V and 1.342 V at ss, 1.32 V, -20 C, in a run before the power-up start | at most vdd | reset_stress, tracking_stress |
+| controller power at tt, routed, eight dc frames | 57.7 uW from OpenSTA with the Liberty as shipped, 44.4 uW from its state-conditioned groups alone, 43.6 uW on the kit's transistors in ngspice | budget 60 uW | `make controller-power`, `make controller-spice` |
 | controller bench around the model, both modes, ramp, random inputs, 96 standby and 96 reset holds | 0 failures in 57,465 codes | 0 | logic |
 | unknown outputs after reset in Icarus, 664 check instants | 0 | 0 | logic |
 | routed controller: violations, setup and hold slack with a 5 % derate | 0; 0.228 ns at the slow corner; 0.105 ns at the fast corner | 0; at least 0; at least 0 | flow |
-| CPU time of one full transient in a whole spec run on 8 cores | 566 s at tt, 577 s at ss_cold, 598 s at ff_hot | at most 20 minutes at ss_cold | dc |
-| CPU time of the model bench and of the dc command in a whole CI run | 254 to 284 s; 653 to 715 s | | model, dc |
+| CPU time of the full transient of the dc bench | 292 s at tt, 245 s at ss_cold, 242 s at ff_hot, with up to three benches running at once | at most 20 minutes at ss_cold | dc |
+| CPU time of the model bench | 344 s at tt, 434 s at ss_cold, 274 s at ff_hot, with up to three benches running at once | | model |
 
-The rows marked missed and every part not built yet are listed in `signoff/pending` with their reasons. `doc/conversion_read.md` reads two conversions step by step, and `doc/notes/crossings.md` holds the runs at
-the crossings of the ranges.
+The rows marked missed and every part not built yet are listed in `signoff/pending` with their reasons.
+`doc/conversion_read.md` reads two conversions step by step, and `doc/notes/crossings.md` holds the runs at the
+crossings of the ranges.
 
 ## Blocks
 
@@ -132,8 +136,9 @@ fresh half of the capacitor of that weight. The last step moves one side by one 
 C128 part is reversed first, and of two one-unit parts the lower dac index.
 
 Reset, and standby with `en` low, are a hold: `smp` and `cmp_clk` go low and every driver returns to the sampling
-state at once, so a hold entered in mid-conversion brings each top plate back to its sampled input. The sequencer
-resumes at cycle 15. With `crs_en` low the controller switches plainly: the higher side lowers the fresh a-half of
+state at once, so a hold entered in mid-conversion brings each top plate back to its sampled input. The hold is the
+hold cycle, cycle 15, and the first rising clock edge after it ends starts tracking. After power-up, hold reset for
+at least 11 cycles, so that the boot capacitors charge before the first tracking phase. With `crs_en` low the controller switches plainly: the higher side lowers the fresh a-half of
 each weight and the lower side raises the fresh b-half, and no part is reversed.
 
 | port | direction | function |
@@ -154,18 +159,19 @@ through one sg13g2_lgcp_1 in the decision cycles and the code through another on
 
 ## Real-number model
 
-`model/sar_core_model.sv` is a real-number model of the analog core with the ports of sar_adc, so `rtl/sar_ctrl.sv`
-runs around it unchanged in `model/sar_model_tb.sv` (Verilator, `make model`). It holds each input with the switch's
-sampled error and kT/C, moves each top plate by vref times the step gain a w_i / 512 of every part that has left its
+`model/sar_core_model.sv` is a real-number model of the analog core with the ports of sar_adc and the slope of each
+input, so `rtl/sar_ctrl.sv` runs around it unchanged in `model/sar_model_tb.sv` (Verilator, `make model`). It holds
+each input with the switch's sampled error at that input and slope and with kT/C, moves each top plate by vref times the step gain a w_i / 512 of every part that has left its
 sampling state, and decides on the top-plate difference less the comparator's offset at that common mode, plus its
-noise. The model bench and the dc bench measure every parameter at the run's corner and seed and write it to
-`model_params.txt` in the run folder, naming the deck that gave it.
+noise. The model, dc and sine benches measure every parameter at the run's corner and seed and write it to
+`model_params.txt` in the run folder, naming the deck that gave it. The sine bench converts its eight samples on the
+model too, each with its input and slope at the transistors' sampling instant.
 
 | parameter | measured by |
 |---|---|
 | part weights w_i, coupling included | the cdac deck on the extracted array, mismatch left out, then scaled by this seed's unit draws |
 | attenuation a = Ctot/(Ctot + Cp) | the C256 halves switched on a held top plate of the whole core (`benches/core_params.sp`) |
-| switch's sampled error against input | five held inputs of the whole core, a cubic fit |
+| switch's sampled error against input and its slope | a 1.0 MHz full-scale sine tracked by the whole core through 200 ohm and sampled at 16 phases, fitted as a cubic in the input plus the slope times a quadratic |
 | comparator offset at 0.5, 0.55 and 0.6 V | a bisection on held top plates of the whole core |
 | comparator noise | the frozen-evaluation .noise deck, nominal devices, an estimate |
 | unit sigma | the 512 units of the extracted array with the mismatch section on |
@@ -189,23 +195,23 @@ plots matplotlib), and `signoff`, the sign-off tool that this project needs.
 | `make controller-power` | simulates eight frames of the routed controller in Icarus and prints its power at typical by group, in both readings of the Liberty |
 | `make layout` | draws the capacitor array into `build/layout/sar_cdac.gds` (needs Python with the klayout module, `PYTHON_EXE`) |
 | `make test` | builds the same, runs the sequence check and the Python tests, then `signoff run` on `signoff/sar_adc.toml` and `signoff/sar_cdac.toml`, and prints the pending list |
-| `make crossings` | runs the shortest bench of each block and the dc bench at the crossings of the ranges, outside CI |
+| `make crossings` | runs the shortest bench of each block and the dc bench at the crossings of the ranges, and the comparator benches at ss, 1.08 V, 85 C, outside CI |
+| `make sine-corners` | runs the sine bench and bootstrap_distortion at ss_cold and ff_hot, outside CI |
+| `make controller-spice` | runs the routed controller on the kit's cell netlists in ngspice for eight frames at tt and prints its power beside OpenSTA's two readings, outside CI (about an hour) |
+| `make plots` | runs the model, comparator_noise and dc benches under `build/plots` and draws the datasheet's plots into `doc/img`, outside CI |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run
 ends SIGNOFF OPEN at best. `signoff/sar_cdac.toml` holds the drawn array's DRC, LVS, extraction and its own row, the
 largest DNL of the switching sequence with the extracted weights at tt, ss_cold and ff_hot, and ends SIGNOFF PASS.
 
-To draw the top plates of one conversion from a dc run:
-
-```
-python3 tools/plot_conversion.py build/signoff/sar_adc/spec/dc/tt/dc_record.txt 0 doc/img/conversion_tt.png
-```
-
 ## Documents
 
+- `doc/datasheet.md` is the converter's datasheet.
 - `doc/design_review.rst` holds the findings of the design review with the test or run that covers each.
 - `doc/conversion_read.md` reads two conversions of the dc bench step by step.
 - `doc/notes/` holds a short note on each design failure met on the way, with its cause and fix, the drawn array
-  (`doc/notes/cdac_layout.md`), the real-number model and its parameters (`doc/notes/model.md`) and the runs at the
-  crossings of the ranges (`doc/notes/crossings.md`).
-- `doc/img/sar_cdac_layout.png` shows the array's placement, drawn by `make layout-image` from the built GDS.
+  (`doc/notes/cdac_layout.md`), the real-number model and its parameters (`doc/notes/model.md`), the runs at the
+  crossings of the ranges (`doc/notes/crossings.md`) and the sine at the slow and fast corners
+  (`doc/notes/sine_corners.md`).
+- `doc/img/` holds the datasheet's plots, each drawn by a make target from a run (`make plots`, `make
+  layout-image`).

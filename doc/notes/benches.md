@@ -52,3 +52,7 @@ The full transients set the top plates to 0 V and vdd for the operating point, w
 low. The controller's reset then put the a-halves at vref within a nanosecond, which lifted both plates by about
 0.49 V, so top_n sat at 1.69 V for the 30 ns before the first tracking phase. The starting state now sets each plate
 255/512 of vref lower, and the plates sit at 0 V and vdd once the reset has taken hold.
+
+That start still left top_n at exactly vdd, a state that no operation reaches, and it was the only source of the
+switch's excess over vdd in the full transients. The full transients now start from power-up, with both top plates
+and both boot capacitors at 0 V. The reset lifts each plate to about 0.49 V before the first tracking phase.

@@ -1,6 +1,8 @@
 # Bootstrap notes
 
-Every figure in these notes comes from the schematic, in transients of one switch a side with the 2.1 pF array load.
+Every figure in these notes comes from the schematic of the switch. `bootstrap_stress` runs it inside the converter,
+with the comparator and drivers on the schematic and the extracted array, and every other bench runs one switch a side
+with the 2.1 pF array load.
 
 ## Design
 
@@ -34,41 +36,74 @@ above vdd against its bulk is the switch itself, whose gate is the usual excepti
 
 ## Results
 
-The bench `bootstrap_stress` checks every device of both cells over two frames of the full-scale sine from 200 ohm and
-from 0 ohm. Its post script reads the subcircuit from the run's netlist, so a new device is checked without an edit,
-and an unknown device type stops it. It compares every terminal pair, bulk included, with v(vdd) at every time point.
-The gate to bulk of the switch is excused while the gate is above the lower of its drain and source. From depletion
-through weak inversion the oxide sees the gate-to-channel voltage, which the gate-source and gate-drain pairs bound.
-A higher threshold cannot be met by any bootstrapped switch at 1.08 V, because the gate must pass from vin + 0.3 V down
-to vdd while it turns off a 1.05 V input.
+The bench `bootstrap_stress` runs the whole converter with its controller from the power-up state of the full
+transients, and its post script checks every device of both switches. The post script reads the subcircuit from the
+run's netlist, and an unknown device type stops it. The deck saves each net of the cell by name, so a new net must be
+added to its save list, or the post script stops on the missing node. Every terminal pair, bulk included, is compared
+with v(vdd) at every time point. The gate to bulk of the switch is excused while the gate is above the lower of its
+drain and source. From depletion through weak inversion the oxide sees the gate-to-channel voltage, which the
+gate-source and gate-drain pairs bound. A higher threshold cannot be met by any bootstrapped switch at 1.08 V, because
+the gate must pass from vin + 0.3 V down to vdd while it turns off a 1.05 V input.
 
 | figure | ff_hot | ss, 1.32 V, -20 C | tt | ss_cold | bench |
 |---|---|---|---|---|---|
-| worst terminal pair (V) | 1.3201 | 1.3202 | 1.2001 | 1.0801 | bootstrap_stress |
-| over vdd (mV) | 0.10 | 0.16 | 0.14 | 0.11 | bootstrap_stress |
-| worst pair of any other device, below vdd by (mV) | 18 | 56 | 23 | 21 | bootstrap_stress |
-| (200 ohm + Ron)(Ctot + Cp) (ns) | 2.1 | 2.5 | 2.7 | 4.8 | bootstrap_stress |
-| error at the falling smp edge (mV) | 3.7 | 4.4 | 4.8 | 8.9 | bootstrap_stress |
-| supply power of both switches (uW) | 8.0 | 5.8 | 5.3 | 3.3 | bootstrap_stress |
+| worst pair without a rail input, R1 aside, against vdd (mV) | -8.6 | -44.1 | -19.4 | +20.7 | bootstrap_stress |
+| worst pair with the inputs at the rails (V) | 1.443 | 1.564 | 1.349 | 1.165 | bootstrap_stress |
+| (200 ohm + Ron)(Ctot + Cp) in the power-up frame (ns) | 2.66 | 4.58 | 3.82 | 9.50 | bootstrap_stress |
+| error at the falling smp edge (mV) | 4.4 | 5.1 | 5.6 | 10.4 | bootstrap_stress |
+| supply power of both switches (uW) | 7.98 | 5.85 | 5.30 | 3.33 | bootstrap_stress |
 | HD3 of the sampled sine (dBFS) | -72.2 | -72.0 | -73.6 | -74.9 | bootstrap_distortion |
 | largest sample error beyond the fitted sine (mV) | 0.27 | 0.27 | 0.22 | 0.27 | bootstrap_distortion |
 | switch capacitance on vout while holding (fF) | 1.10 | not run | 1.10 | 1.10 | bootstrap_cp |
 
-The error at the falling edge is almost all the tracking delay of (200 ohm + Ron) times the array, 2 to 5 ns, which
-only shifts the sampling instant. `bootstrap_distortion` samples 19 periods of a 0.95 MHz sine in 40 frames and
-reports HD3 and the largest distance of a sample from the fitted sine, which is the part of the error that is not a
-delay. The switch capacitance falls from 1.10 fF to 0.91 fF over top-plate voltages of 0.05 to 1.05 V, so the switch and
-the 3 fF route estimate together stay within 0.2 % of Ctot.
+The bootstrap_stress figures come from `signoff sim signoff/sar_adc.toml bootstrap_stress --samples 0 -j 1` at each
+corner (`--corner ss_cold --at vdd=1.32` for the second column), with the switch, comparator and drivers on the
+schematic and the extracted array. A run takes 280 to 440 seconds of analysis time. The time constant is taken in
+the first tracking phase after power-up, when the boot capacitor has charged for only 31 ns (0.75 V against 1.01 V
+in later frames at ss_cold), so it is longer than in later frames. The earlier bench, with the boot capacitor charged
+at the operating point, gave 4.8 ns at ss_cold. The power is the current of R1, the cell's only path from vdd, averaged over one frame of the sine. The error at the falling edge is almost all the tracking
+delay of (200 ohm + Ron) times the top node, which only shifts the sampling instant. `bootstrap_distortion` samples
+19 periods of a 0.95 MHz sine in 40 frames and reports HD3 and the largest distance of a sample from the fitted sine,
+which is the part of the error that is not a delay. The switch capacitance falls from 1.10 fF to 0.91 fF over
+top-plate voltages of 0.05 to 1.05 V, so the switch and the 3 fF route estimate together stay within 0.2 % of Ctot.
 
-## Top plate held at vdd
+## Stress from reachable states
 
-Every pair that still exceeds vdd, by 0.16 mV at most, belongs to the switch while the bench holds a top plate at
-exactly vdd before tracking. When the gate rises, its overlap capacitance lifts the floating plate by about 0.1 mV
-before the channel forms (drain to bulk), and the first edges of x reach the gate through the stack and move it by
-0.01 to 0.04 mV below vss (gate to drain). Both pairs start at exactly vdd, so any coupling at all exceeds it. Putting
-the switch in its own isolated p-well on vlow removed the drain-to-bulk part, but it raised the hold leakage at ff,
-85 C from 0.6 to 1.5 nA for a 0.05 V input and a 1.05 V plate, and the gate-to-drain part remained, so it was not
-kept.
+The bench starts only from states that the converter reaches. The full transients start from power-up: the top
+plates and boot capacitors are empty at the operating point, and the reset lifts each plate to about 0.49 V before
+the first tracking phase. `bootstrap_stress` then runs these states in one transient, each input change falling 250 ns
+before the frame that it starts tracks.
+
+| frames | state |
+|---|---|
+| 0 | power-up, inputs at the full-scale extremes (1.05 V and 0.05 V) from 200 ohm, which gives the time constant |
+| 1 and 2 | full-scale sine, 0.96 V peak differential at 0.95 MHz, from 200 ohm |
+| 3 and 4 | the same sine from 0 ohm |
+| 5 to 8 | vinp at vdd and vinn at 0 V from 200 ohm, swapped in frame 6 and back in frame 7, then the sine again |
+| 9 | the sine, a reset entered in the fifth decision and held for 400 ns, then one frame |
+
+The post script reports each state from its input change to the next, so a state also holds the end of the
+conversion before it. Without a rail input, every pair of every device stays within vdd at ff_hot, at ss, 1.32 V,
+-20 C and at tt. The nearest is Mclamp_delay from gate to drain, 8.6 mV below vdd at ff_hot. R1 sits across the
+supply, so its pair from vdd to vss is exactly vdd. At ss_cold the power-up frame takes Mbottom_in to 1.101 V from
+drain to source, 20.7 mV above its own 1.08 V supply, because the 1.05 V input sits only 30 mV below vdd while
+boot_bottom dips below vss.
+
+With an input at a rail, three pairs exceed vdd, listed below at ff_hot and at ss, 1.32 V, -20 C. The item stays in
+`signoff/pending`.
+
+| device, pair | ff_hot | ss, 1.32 V, -20 C | state |
+|---|---|---|---|
+| Mswitch, drain to source | 1.443 V | 1.564 V | hold cycle after a frame sampled at 0 V, the input already at vdd |
+| Mbottom_in, drain to source | 1.346 V | 1.356 V | start of tracking from a 0 V sample towards an input at vdd |
+| Mbottom_clamp, gate to drain at ff_hot, and boot_bottom to vss at ss (Mbottom_clamp, Mlink_on, the well) | 1.322 V | 1.343 V | start of the hold with the input at vdd |
+
+The first is a failure of the array, described below. In the second, boot_bottom dips 20 to 27 mV below vss while
+the gate charges through Mlink, and the gate edge lifts the input node 5 to 8 mV above vdd through 200 ohm. In the
+third, boot_bottom follows an input at vdd when smp falls. At ff_hot the clamp then dips 29 mV below vss, and at ss,
+1.32 V, -20 C boot_bottom rises 23 mV above vdd. The last two arise only because the input sits at exactly vdd, so
+any coupling at all exceeds it. The earlier bench, which pulled each held plate to a rail before tracking, found the
+switch at most 0.16 mV above vdd in the same way, from a start that no operation reaches.
 
 ## Failures met on the way
 
@@ -152,3 +187,23 @@ fall of boot_bottom and the stack made the sampling instant depend on the input,
 
 A 136 fF boot capacitor recharged faster but made the boost depend more on vin, and HD3 was -67 dBFS at ff_hot and
 ss_cold. 254 fF gives -72 to -75 dBFS.
+
+### Second run of the converter in one deck
+
+The first converter-based `bootstrap_stress` ran each state as its own transient after alterparam and reset. From the
+second run on, the switch read up to 485 mV above vdd at ff_hot. ngspice keeps the controller's state across a reset
+of the circuit, and d_cosim drives only the outputs that change, so the a-halves stayed at vss through the power-up
+reset and every later sample was taken off the sampling state. The bench now runs every state in one transient.
+
+### Top plate below its sample in the hold cycle
+
+With an input at a rail, the hold cycle that follows a frame sampled at 0 V takes that plate to -0.123 V at ff_hot and
+-0.244 V at ss, 1.32 V, -20 C for about a nanosecond, while the input already sits at vdd, so the switch sees 1.443 V
+and 1.564 V from drain to source. A full-scale sample of 0.05 V dips to -0.07 V and -0.19 V in the same way, which
+stays within vdd because the input is then at most 1.05 V. The parts that return fall from vref to vss through their
+drivers' NMOS in about 0.3 ns and pull the top plate down. The top plate drags the bottom plates of the held a-halves
+down with it, to 0.51 V, faster than their PMOS can hold them at vref, and they recover over about 2 ns. These edge
+figures come from a hand-run copy of the tracking_stress deck at ff_hot, with the inputs at the rails and the bottom
+plates saved. The plates that return upward do not overshoot, because the held b-halves sit on their NMOS. This is not fixed, because
+no single device size reaches it. A fix must slow the falling edge of the returning drivers or return the parts in
+steps, and it is listed in `signoff/pending`.

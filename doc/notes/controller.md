@@ -52,3 +52,43 @@ decode of the first cut, which held the last state through cycles 15 and 0, show
 this; the mid-conversion test did not. Since the drivers return in the hold cycle, the decode shows nothing in
 cycles 15 and 0 and every decision is written before it is decoded, so the flag no longer changes any output. It
 is still in the routed controller whose figures are recorded.
+
+## Power on the kit's transistors
+
+`make controller-spice` runs the routed controller in ngspice on the kit's cell netlists, outside CI, so that you
+can check OpenSTA's power against the transistors. `sar_analysis.gate_netlist` writes `6_final.v` as a subcircuit
+of the kit's cells and places each net's total capacitance from `6_final.spef` on it as one capacitor to ground.
+`benches/controller_power.sp` then runs that subcircuit at tt, 1.2 V and 27 C on one thread. The comparator
+decisions, the reset release and the frame start come from the same Icarus power testbench that
+`make controller-power` reads, so both tools see the same eight frames of the dc inputs. The run refuses its
+figure unless every frame shows `valid` high and the Icarus code at its valid pulse. All eight did (959, 447,
+703, 191, 831, 319, 575 and 63).
+
+| reading | controller power | run |
+|---|---|---|
+| ngspice on the kit's cell netlists, routed wire capacitance | 43.6 uW | `make controller-spice`, tt, 1.2 V, 27 C, eight frames |
+| OpenSTA, Liberty as shipped | 57.7 uW | `make controller-power`, typical Liberty (1.2 V, 25 C), eight frames |
+| OpenSTA, state-conditioned groups alone | 44.4 uW | `make controller-power`, the same run |
+
+Every figure comes from the routed netlist with the parasitics of OpenROAD's SPEF, not from an extracted layout.
+The transistor figure is 1.7 % below the conditioned reading and 24 % below the reading as shipped, which
+supports case V2 of the design review. The power row still takes the reading as shipped. The eight frames gave
+42.4 to 45.9 uW each, the first one the highest. The ngspice run took 58 CPU minutes.
+
+The transistor figure is the average current of the controller's own supply over the eight whole frames after
+reset (109.4 to 4109.4 ns), times 1.2 V. It contains:
+
+- all 407 cells of the routed netlist (2,934 devices), with their short-circuit current and their leakage, which
+  is about 0.07 uW at the operating point in reset,
+- 1,528 fF of routed wire capacitance, lumped on each net, with coupling capacitance counted as capacitance to
+  ground,
+- the charge into the port loads. An sg13g2_inv_1 input is placed on every dac control, code bit and `valid`
+  (3.7 fF of gate charge over a full swing, where the constraints give 3.1 fF). smp carries 12.8 fF (the core's
+  12 fF wire estimate and the input devices of both bootstrap switches, 3.1 fF in the constraints), and cmp_clk
+  16.1 fF (the 6 fF wire estimate and the clocked devices of the preamp and latch, 10 fF in the constraints).
+
+It leaves out the wire resistance and the 2,590 fill cells (sg13g2_fill_1 and sg13g2_fill_2), whose kit
+subcircuits contain no devices. The charge that the clock and input sources put into the controller's input pins
+is not counted either, which matches OpenSTA, whose total is the sum of its instances' power. The decisions
+change 4 ns after each falling clock edge rather than at the comparator's own decision times, and the run is at
+tt alone.

@@ -1,8 +1,13 @@
 # Real-number model and its parameters
 
 `model/sar_core_model.sv` stands in for the analog core (both switches, both arrays, the comparator) with the
-ports of sar_adc, so the RTL controller runs around it unchanged. Each side holds its input plus the switch's sampled
-error and a kT/C draw at the falling edge of smp. Its top plate then moves by vref times the step gain of every part
+ports of sar_adc, plus the slope of each input, so the RTL controller runs around it unchanged. Each side holds its
+input plus the switch's sampled error and a kT/C draw at the falling edge of smp. The sampled error is a function of
+the input v and its slope s at that edge,
+
+    e = c0 + c1 v + c2 v^2 + c3 v^3 + s (k0 + k1 v + k2 v^2)
+
+where the slope term carries the tracking lag and the switch's turn-off delay, each changing with the input. Its top plate then moves by vref times the step gain of every part
 that has left its sampling state, where the step gain of part i is a w_i / 512, with w_i the part's weight in units
 and a = Ctot/(Ctot + Cp) the top-node attenuation of that side. At the rising edge of cmp_clk the comparator decides
 on the difference of the top plates, less its offset interpolated over their common mode, plus a draw of its
@@ -21,14 +26,14 @@ the deck behind each line.
 | this seed's unit draws | `benches/core_params.sp` | the capacitance of every unit of both arrays, printed by name; each part's weight scales by the mean draw of its units |
 | unit sigma | `benches/unit_draws.sp` | the 512 units of the extracted array with the mismatch section on, sigma over mean |
 | attenuation a | `benches/core_params.sp` | the C256 halves switched on a held top plate, from vcm - 0.25 V to vcm + 0.25 V, against their weights |
-| switch error | `benches/core_params.sp` | sampled error of each switch at five inputs from 0.1 to 1.0 V, each after a hold cycle and 156 ns of tracking as in a frame, a cubic fit |
+| switch error | `benches/core_params.sp` | a 1.0 V peak differential sine at 1.0 MHz through 200 ohm, tracked by the core with its array and comparator in frames of a hold cycle and 156 ns of tracking, sampled at 16 evenly spaced phases; the error of each held plate against the source at the sampling instant (smp at half the supply) is fitted to e(v, s) by least squares, and its rms residual is written in the parameter file |
 | comparator offset | `benches/core_params.sp` | a six-step bisection of the held top-plate difference over +-12 mV (3.5 sigma of its mismatch) to 0.375 mV, at common modes 0.5, 0.55 and 0.6 V; an offset beyond the range fails the bench |
 | comparator noise | `benches/comparator_noise.sp` | the frozen-evaluation .noise estimate with nominal devices, the worst of the three common modes |
 | kT/C | computed | kT over the top node's capacitance (the array's draws over a) |
 
 The core deck instantiates the whole core first, as the full transients do. The kit draws each instance's mismatch in
 the order in which the instances are expanded, so at a mismatch seed the core deck's switches, arrays and comparator
-take the same draws as the conversions. The core deck runs as four parts side by side (the sampled levels and the
+take the same draws as the conversions. The core deck runs as four parts side by side (the tracked sine and the
 attenuation, and the offset search at each common mode), each with the core as its first instance, and the bench
 fails unless every part and the full transient print the same unit draws for both arrays.
 
@@ -45,6 +50,14 @@ taken at three start phases on this seed's own weights.
 Plain switching is the controller's own mode with `crs_en` low, which the model bench selects with `+crs=0`: for
 every step the higher side lowers the whole a-half and the lower side raises the whole b-half, and no part is
 reversed.
+
+The sine on the model carries each side's slope, so a sample near the zero crossing, where the slope is largest,
+takes the lag and its change with the input. The DC inputs of the ramp and of the dc bench have no slope.
+
+The sine bench (`python3 -m sar_analysis.sine_bench`) runs the full transient of eight samples beside the same
+parameter decks as the dc bench, then converts the same eight samples on the model, each with its input and slope at
+the transistors' sampling instant, with noise off. It prints the transistors' `error_lsb`, the model's
+`model_error_lsb` from the same sine fit, and `model_rms_lsb`, the rms code difference.
 
 The dc bench (`python3 -m sar_analysis.dc_bench`) runs the full transient and, beside it, the same parameter decks
 apart from the noise and the unit sigma, with the offset searched at 0.55 V alone, where its comparator stays within
@@ -94,3 +107,15 @@ are silent in a transient. `model_rms_lsb` is the rms code difference.
   offset is now given in codes, as the best-fit line reports it.
 - Verilator and Icarus count a failed trailing `%s` of `$sscanf` differently, and Icarus has no associative arrays.
   The parameter reader scans each line twice and keeps its names in queues, so both simulators give the same codes.
+- The first tracked-sine deck stopped while reading its netlist: `pi` is not defined in ngspice's `.param`
+  expressions, so the sine's phase was undefined. The deck now writes out the constant. Its control section takes
+  the frame count and times from `.csparam` vectors, because braces are not expanded there.
+- With a fourth column for the slopes, Verilator's `$sscanf` returned -1, not 2, on a line of two values, because
+  the line ends before the format does, and Icarus returned 2. The input reader now tries four values and then two,
+  and checks for a surplus value separately. A comment in the testbench that began with the simulator's name was
+  read as one of its pragmas and stopped the build, so it was reworded.
+- The first sine bench at ss_cold stopped in the core deck: the tracked sine's transient lost its time step in the
+  bootstrap's isolation-well diode 13 ns into the 15th frame's tracking, and its one rerun at 0.2 ns stopped 13 ns
+  into the 14th. The deck now reruns at 0.2 ns, then 1 ns, then 0.1 ns until one reaches the end, and that run
+  ended at 1 ns. At tt the 1 ns print step gave a static error within 10 uV of the 0.5 ns one over the input range
+  and the same lag within 0.02 ns, in a scratch run of the tracking part alone.
