@@ -268,7 +268,9 @@ the extracted array, and the controller's from its routed netlist.
      - bootstrap_stress at ff_hot and at ss, 1.32 V, -20 C: within the full-scale input range every pair stays
        within vdd (nearest 8.6 mV below, at ff_hot). With an input at a rail the plate sampled at 0 V dips to
        -0.12 and -0.24 V while every driver returns in the hold cycle, and the switch sees 1.443 and 1.564 V from
-       drain to source, listed in ``signoff/pending``. The dc bench at tt keeps its eight conversions (0.405 LSB).
+       drain to source, listed in ``signoff/pending``. Three attempts on the return, in scratch runs, brought it to
+       1.351 V (two return steps) and at best 1.321 V, and none can reach vdd, because the switch's charge release
+       leaves a plate sampled at 0 V below 0 V. The dc bench at tt keeps its eight conversions (0.405 LSB).
    * - V7
      - The Makefile ignored xschem's exit code while netlisting sar_driver through a wrapper with four open pins, so
        a real error in the schematic would have passed.

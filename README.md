@@ -72,10 +72,10 @@ controller power figures from the whole `.ci/run` on a clean clone of the commit
 | comparator decision time at 1 mV beyond its offset, 0.5 V | 3.75 ns at tt, 4.79 ns at ss_cold, 5.37 ns at ss, 1.08 V, 85 C | at most 8 ns | comparator_offset, `make crossings` |
 | comparator input capacitance in reset, power | 9.0 fF, 9.6 uW at tt | about 10 fF, about 10 uW | comparator_offset, tt |
 | bootstrap device pairs, inputs within 0.05 to 1.05 V, power-up, sine from 200 and 0 ohm, reset in mid-conversion | every pair within vdd, nearest 8.6 mV below at ff_hot and 44 mV below at ss, 1.32 V, -20 C | at most vdd | bootstrap_stress |
-| bootstrap device pairs, one input at a rail through 200 ohm | switch drain to source 1.443 V at ff_hot and 1.564 V at ss, 1.32 V, -20 C (missed) | at most vdd | bootstrap_stress |
+| bootstrap device pairs, one input at a rail through 200 ohm | switch drain to source 1.443 V at ff_hot and 1.564 V at ss, 1.32 V, -20 C (missed; 1.321 V at best in three scratch attempts) | at most vdd | bootstrap_stress, bootstrap notes |
 | bootstrap tracking time constant in the first frame after power-up, power of both switches | 2.66 ns and 8.0 uW at ff_hot, 9.50 ns at ss_cold | at most 10 ns; about 8 uW at tt | bootstrap_stress |
 | bootstrap third harmonic, full scale at 0.95 MHz | -73.9 dBFS at tt, -75.7 at ss_cold, -72.3 at ff_hot | at most -70 dBFS | bootstrap_distortion, `make sine-corners` |
-| comparator input pair across a reset in mid-conversion and over the tracking edge after a full-scale conversion | 1.300 V gate to drain and 1.337 V drain to source (missed) at ff_hot; 1.290 V and 1.342 V at ss, 1.32 V, -20 C, in a run before the power-up start | at most vdd | reset_stress, tracking_stress |
+| comparator input pair across a reset in mid-conversion and over the tracking edge after a full-scale conversion | 1.300 V gate to drain and 1.337 V drain to source (missed) at ff_hot; 1.290 V and 1.342 V at ss, 1.32 V, -20 C, in a run before the power-up start; with an input at a rail, 1.350 V gate to drain at ff_hot in scratch runs (missed) | at most vdd | reset_stress, tracking_stress, bootstrap notes |
 | controller power at tt, routed, eight dc frames | 57.7 uW from OpenSTA with the Liberty as shipped, 44.4 uW from its state-conditioned groups alone, 43.6 uW on the kit's transistors in ngspice | budget 60 uW | `make controller-power`, `make controller-spice` |
 | controller bench around the model, both modes, ramp, random inputs, 96 standby and 96 reset holds | 0 failures in 57,465 codes | 0 | logic |
 | unknown outputs after reset in Icarus, 664 check instants | 0 | 0 | logic |

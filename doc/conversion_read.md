@@ -16,15 +16,17 @@ at each decision, as in `doc/img/conversion_tt.png`.
 
 ![Top plates of frame 0 at tt](img/conversion_tt.png)
 
-The tables and the plot come from the dc bench at tt on the schematic, in `signoff run signoff/sar_adc.toml --only
-spec` of the commit that brought the split-capacitor switching. Every step moves the difference towards zero by its
+The tables come from the dc bench at tt on the schematic, in `signoff run signoff/sar_adc.toml --only spec` of the
+commit that brought the split-capacitor switching. The plot comes from `make plot-conversion`, the dc bench at tt
+with the extracted array on the commit that brought the datasheet, whose full transients start from power-up with
+both top plates at 0 V. That run gave the same codes in both frames read here. Every step moves the difference towards zero by its
 weight times 0.986, the top-node attenuation that also sets the 1.41 % gain error, and the common mode stays within
 2.1 mV of the 0.55 V input common mode in all 80 decisions of the run.
 
 ## Frame 0, input 0.875 V
 
-This is the first conversion after reset, which starts with the boot capacitors discharged and the top plates at 0 V
-and vdd. The p side stays higher for four decisions, so the fresh halves move: the a-halves of C256, C128, C64 and C32
+This is the first conversion after reset. In the run of the tables it started with the boot capacitors discharged and
+the top plates at 0 V and vdd. The p side stays higher for four decisions, so the fresh halves move: the a-halves of C256, C128, C64 and C32
 down on the p side and the b-halves up on the n side, each side by half the weight. When the n side passes the p side
 in step 5, the C128 parts of 8, 4 and 2 units that step 2 moved are moved back on both sides. The two-unit step takes
 the fresh C2 halves, and the one-unit step raises C1 on the lower side alone, since no one-unit part moved earlier.

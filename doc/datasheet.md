@@ -47,6 +47,12 @@ model mismatch draws in each run.
 | total power, reference and controller included | | 78.2 | | uW | extracted layout and routed netlist | sim dc, tt |
 | capacitor array area, one side, dummy ring and buses included | | 12,628 | | um² | layout | `signoff run signoff/sar_cdac.toml` |
 
+The whole `.ci/run` on a clean clone of the commit that brought the tracked-sine switch error (26.6 minutes on 8
+cores, SIGNOFF PASS) repeats these runs at the three corners and adds fixed mismatch seeds. On its four dc draws at
+tt the largest distance from the best-fit line was 0.46 LSB, the gain error 1.41 to 1.56 % and the offset -1.5 to
+1.5 LSB. On its model seeds the lowest SNDR was 59.95 dB (ff_hot, seed 1), the lowest draw count 199 of 200 and the
+INL sigma ratio 0.73 to 0.87.
+
 The power row takes the controller from OpenSTA on its routed netlist with the kit's Liberty as shipped (57.7 uW).
 The same netlist on the kit's transistors in ngspice draws 43.6 uW over eight frames (`make controller-spice`), and
 OpenSTA without the flip-flops' unconditioned clock-pin group gives 44.4 uW, so the figure above is conservative by
@@ -146,6 +152,7 @@ The array layout of one side, drawn by `layout/sar_cdac.py` (`make layout-image`
 
 Keep each input within 0.05 to 1.05 V. An input driven to a rail through the source impedance converts to the end
 code, but the hold cycle after a sample at 0 V takes that top plate below ground for about a nanosecond, and if the
-other rail is then applied the sampling switch sees up to 1.56 V from drain to source at ss, 1.32 V, -20 C. This
-stress is listed in `signoff/pending`. The comparator's input pair reaches 1.34 V from drain to source at the end of
-every evaluation at the fast and high-supply corners, also listed there.
+other rail is then applied the sampling switch sees up to 1.56 V from drain to source at ss, 1.32 V, -20 C, and the
+comparator's input pair up to 1.35 V from gate to drain in the conversion that follows. Both stresses are listed in
+`signoff/pending`. The comparator's input pair also reaches 1.34 V from drain to source at the end of every
+evaluation at the fast and high-supply corners, listed there too.

@@ -105,6 +105,50 @@ third, boot_bottom follows an input at vdd when smp falls. At ff_hot the clamp t
 any coupling at all exceeds it. The earlier bench, which pulled each held plate to a rail before tracking, found the
 switch at most 0.16 mV above vdd in the same way, from a start that no operation reaches.
 
+## Attempts on the rail-input return
+
+Three changes to the hold-cycle return of a plate sampled at 0 V were tried, in scratch copies only. None of them is in
+the design, and the failure described under "Top plate below its sample in the hold cycle" stays open.
+
+Every figure comes from ngspice on a copy of the deck that `signoff sim signoff/sar_adc.toml tracking_stress` assembles
+with `--corner ss_cold --at vdd=1.32` and with `--corner ff_hot` (schematic with the extracted array). The copy drives vinp to vdd and vinn to 0 V through 200 ohm, swaps them 250 ns before the
+second frame tracks and swaps them back 250 ns before the third, so top_n returns in the first hold cycle and top_p in
+the second, each with its input at vdd. The two sides agree within 0.2 mV and the table gives the worse one. The
+switch figure is vin minus the top plate over that hold. The settling column is the falling form of the dac_step
+bench (C256b and C1 lowered, 129 units) at ss_cold, in a copy of its assembled deck with the same drivers. The
+rising dac_step from `signoff sim signoff/sar_adc.toml dac_step --corner ss_cold` settles in 4.08 ns. Each run
+sits in its own folder under `build/return`.
+
+| attempt | change | ss, 1.32 V, -20 C: lowest top, switch | ff_hot: lowest top, switch | falling step settling | verdict | runs |
+|---|---|---|---|---|---|---|
+| none | all parts return at the start of cycle 15 | -0.244 V, 1.564 V | -0.123 V, 1.443 V | 4.99 ns | reference | ref_ss132, ref_ff, step_fall_ref |
+| 1 | C256 parts (dac 27 to 42) return at the start of cycle 15, the rest on the falling edge 15.6 ns later | -0.031 V, 1.351 V | -0.009 V, 1.329 V | drivers unchanged | dip 8 to 14 times shallower, still over vdd, no cost in the frame | two_ss132, two_ff |
+| 2 | four steps of 64, 64, 64 and 63 units (C256 64-unit parts, other C256 parts, C128 parts, the rest) at successive half cycles of a two-cycle hold, so `smp` rises in cycle 1 | -0.011 V, 1.331 V | -0.005 V, 1.325 V | drivers unchanged | lowest of the controller changes, still over vdd, tracking 125 ns instead of 156 ns | four_ss132, four_ff |
+| 2, ladder | the same hold in steps of C256, C128, C64 and C32, then C16 and below | -0.010 V, 1.330 V | -0.010 V, 1.330 V | drivers unchanged | as deep as equal steps at ss, twice as deep at ff_hot | ladder_ss132, ladder_ff |
+| 3 | NMOS of every b-part and C1 at 0.39 um long instead of 0.13 um | -0.129 V, 1.449 V | -0.001 V, 1.321 V | 4.98 ns | halves the dip at ss, and at ff_hot the other plate rises to 1.351 V with its input at 0 V | slow_b039_ss132, slow_b039_ff, step_fall_b039 |
+| 3, longer | the same NMOS at 1 um | -0.0006 V, 1.321 V | -0.001 V, 1.321 V | 11.24 ns | the dip is gone, but the other plate rises to 1.380 V (ss, 1.32 V, -20 C) and 1.521 V (ff_hot) above its sample with its input at 0 V | slow_b100_ss132, slow_b100_ff, step_fall_b100 |
+| 2 and 3 | attempt 2 with the 1 um NMOS | -0.0006 V, 1.321 V | -0.001 V, 1.321 V | 11.24 ns | the dip is gone, but the other plate rises to 1.326 V (ss, 1.32 V, -20 C) and 1.350 V (ff_hot), worse than attempt 2 alone at ff_hot | fourslow_b100_ss132, fourslow_b100_ff |
+
+In attempts 1 and 2 the plate that returns upward stays at its sample (1.319 V at most).
+
+Only the last step of a return reaches below 0 V. Every earlier step ends above 0 V by the parts still to come, and
+its dip stays above that. The depth of the last step depends on how fast its drivers are against the held drivers,
+not only on its size. The 15-unit last step of the ladder, on minimum-size drivers, dips 9.5 mV at ss, 1.32 V, -20 C,
+nearly as deep as the 63-unit last step of the equal split. On the side that returns upward the held b-halves sit on
+their NMOS, so the same driver is the returning one on one side and the holding one on the other. A longer b-part NMOS
+therefore trades the dip of one plate for an overshoot of the other, and no single length suits both at both
+corners.
+
+None of the attempts removes the excess entirely, and none can. The plate sampled at 0 V already lands 0.5 mV (ss,
+1.32 V, -20 C) to 1.0 mV (ff_hot) below 0 V when `smp` falls, from the charge that the switch releases as it turns off. With the next input at
+exactly vdd, the switch sees vdd plus that offset through the whole hold even after a return without any dip (1.321 V
+in the runs with the 1 um NMOS).
+
+If the design takes one of these, take attempt 2, since it brings the excess down to 5 to 11 mV. It costs one
+tracking cycle (still above the 80 ns that 8 tau at tau = 10 ns needs), two flip-flops on the falling clock edge and
+a wider output decode. The logic, sequence and model benches would follow the later `smp`. Attempt 1 is the choice if
+the tracking time must stay. The drivers, and with them settling and the reference charge, stay as they are in both.
+
 ## Failures met on the way
 
 ### Boot_bottom released with the gate
@@ -202,8 +246,9 @@ With an input at a rail, the hold cycle that follows a frame sampled at 0 V take
 and 1.564 V from drain to source. A full-scale sample of 0.05 V dips to -0.07 V and -0.19 V in the same way, which
 stays within vdd because the input is then at most 1.05 V. The parts that return fall from vref to vss through their
 drivers' NMOS in about 0.3 ns and pull the top plate down. The top plate drags the bottom plates of the held a-halves
-down with it, to 0.51 V, faster than their PMOS can hold them at vref, and they recover over about 2 ns. These edge
-figures come from a hand-run copy of the tracking_stress deck at ff_hot, with the inputs at the rails and the bottom
-plates saved. The plates that return upward do not overshoot, because the held b-halves sit on their NMOS. This is not fixed, because
-no single device size reaches it. A fix must slow the falling edge of the returning drivers or return the parts in
-steps, and it is listed in `signoff/pending`.
+down with it, to about 0.5 V at ff_hot and 0.36 V at ss, 1.32 V, -20 C, faster than their PMOS can hold them at
+vref, and they recover over about 2 ns. These edge figures come from hand-run copies of the tracking_stress deck with
+the inputs at the rails and the bottom plates saved. The plates that return upward do not overshoot, because the held
+b-halves sit on their NMOS. No single device size reaches it, and the three attempts in the section above show that
+a return in steps brings the excess down to 5 to 31 mV but no change removes it, because the switch's own charge
+release leaves the plate 0.5 to 1 mV below 0 V. It stays listed in `signoff/pending`.
