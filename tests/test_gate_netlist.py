@@ -13,7 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 def tiny():
     module = read_verilog((CASES / "gate_netlist_tiny.v").read_text(), "tiny")
     cells = read_cells((CASES / "gate_netlist_cells.spice").read_text())
-    caps = read_spef((CASES / "gate_netlist_tiny.spef").read_text())
+    caps = read_spef((CASES / "gate_netlist_tiny_spef.txt").read_text())
     text, summary = convert(module, cells, caps)
     return text.splitlines(), summary
 
@@ -83,7 +83,7 @@ def test_open_input_fails():
 def test_spef_net_missing_from_netlist_fails():
     module = read_verilog((CASES / "gate_netlist_tiny.v").read_text(), "tiny")
     cells = read_cells((CASES / "gate_netlist_cells.spice").read_text())
-    caps = read_spef((CASES / "gate_netlist_tiny.spef").read_text())
+    caps = read_spef((CASES / "gate_netlist_tiny_spef.txt").read_text())
     caps[("lost", None)] = 1e-15
     with pytest.raises(NetlistError):
         convert(module, cells, caps)

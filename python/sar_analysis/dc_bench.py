@@ -7,29 +7,27 @@ import time
 from . import records
 from .controller_power import controller_power
 from .dc_post import COLUMNS, FRAMES, analyse
-from .decks import BENCHES, Deck, Signoff, array_units
-from .model_params import core_draw_prints, core_draws, measure
-from .model_run import convert, write_params
+from .decks import BENCHES, Signoff
+from .model_params import beside_transient
+from .model_run import convert
 
 CORE_FIGURES = ["core_vdd_uw", "core_vref_uw"]
 
 
 def full_transient(run, log):
-    """Figures of the full transient and the unit draws of both arrays, printed at its end."""
+    """Figures of the full transient and the results of its eight conversions."""
     figures = records.read_figures(log)
     table = records.read_table(run.folder / "dc_record.txt", COLUMNS)
-    return figures, analyse(figures, table), core_draws(log)
+    return figures, analyse(figures, table)
 
 
 def main():
     started = time.process_time()
     run = Signoff()
-    units = array_units(run.netlist)
 
     # eight conversions on the transistors, beside the decks of the model's parameters at the same corner and seed
-    dc = Deck(BENCHES / "dc.sp", "dc", control=core_draw_prints(units))
-    measured, logs = measure(run, random=False, extra=[dc], units=units)
-    figures, results, draws = full_transient(run, logs["dc"])
+    measured, logs = beside_transient(run, BENCHES / "dc.sp", "dc")
+    figures, results = full_transient(run, logs["dc"])
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     for name in CORE_FIGURES:
@@ -42,11 +40,6 @@ def main():
     core = sum(records.need(figures, name) for name in CORE_FIGURES)
     print(f"power_uw = {core + controller['row_uw']:.6g}")
     print(f"transient_cpu_seconds = {records.need(figures, 'total_analysis_time'):.6g}")
-
-    # the core deck must hold the conversions' draws
-    write_params(run.folder / "model_params.txt", measured["params"], measured["notes"])
-    if draws != measured["draws"]:
-        raise records.RecordError("the core deck's unit draws differ from those of the full transient")
 
     # the same eight inputs on the model, noise off as in the transient
     vcm = records.need(figures, "vcm_in")

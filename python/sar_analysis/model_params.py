@@ -9,7 +9,7 @@ from .cdac_post import check_weights
 from .decks import BENCHES, Deck, array_units, cap_header, draw_prints, nominal_header, read_draws, simulate_all
 from .noise import BOLTZMANN, worst
 from .noise_post import analyse as noise_sigmas
-from .model_run import COMMON_MODES as COMMON_VOLTS, set_gains
+from .model_run import COMMON_MODES as COMMON_VOLTS, set_gains, write_params
 from .parts import C256A, C256B, COUNT, TOTAL_UNITS
 from . import switch_error
 
@@ -208,4 +208,17 @@ def measure(run, random=True, extra=(), units=None):
     measured = {"params": params, "notes": notes, "nominal": nominal, "sigma": sigma, "weights": weights,
                 "attenuation": attenuations, "draws": found["draws"],
                 "switch_residual": residuals}
+    return measured, logs
+
+
+def beside_transient(run, deck, name):
+    """The model's parameters without their random terms, measured beside one full transient of the core at this
+    run, and the logs of all the decks, with the parameter file written. The core deck must hold the transient's unit
+    draws."""
+    units = array_units(run.netlist)
+    transient = Deck(deck, name, control=core_draw_prints(units))
+    measured, logs = measure(run, random=False, extra=[transient], units=units)
+    write_params(run.folder / "model_params.txt", measured["params"], measured["notes"])
+    if core_draws(logs[name]) != measured["draws"]:
+        raise records.RecordError("the core deck's unit draws differ from those of the full transient")
     return measured, logs

@@ -7,9 +7,9 @@ import time
 
 from . import records
 from .dc_post import COLUMNS
-from .decks import BENCHES, Deck, Signoff, array_units
-from .model_params import core_draw_prints, core_draws, measure
-from .model_run import convert, write_params
+from .decks import BENCHES, Signoff
+from .model_params import beside_transient
+from .model_run import convert
 from .sine_post import FRAMES, analyse
 from .sinefit import Clipped, fit
 from .switch_error import sine_inputs
@@ -29,11 +29,9 @@ def model_inputs(figures, instants):
 def main():
     started = time.process_time()
     run = Signoff()
-    units = array_units(run.netlist)
 
     # eight samples on the transistors, beside the decks of the model's parameters at the same corner and seed
-    sine = Deck(BENCHES / "sine.sp", "sine", control=core_draw_prints(units))
-    measured, logs = measure(run, random=False, extra=[sine], units=units)
+    measured, logs = beside_transient(run, BENCHES / "sine.sp", "sine")
     figures = records.read_figures(logs["sine"])
     table = records.read_table(run.folder / "sine_record.txt", COLUMNS)
     try:
@@ -45,11 +43,6 @@ def main():
     print(f"amplitude_codes = {result['amplitude']:.6g}")
     print(f"error_lsb = {result['error_lsb']:.6g}")
     print(f"transient_cpu_seconds = {records.need(figures, 'total_analysis_time'):.6g}")
-
-    # the core deck must hold the conversions' draws
-    write_params(run.folder / "model_params.txt", measured["params"], measured["notes"])
-    if core_draws(logs["sine"]) != measured["draws"]:
-        raise records.RecordError("the core deck's unit draws differ from those of the full transient")
 
     # the same samples on the model, each with its slope, noise off as in the transient
     model = convert(measured["params"], model_inputs(figures, instants), noise=False, folder=run.folder / "model_run")
