@@ -84,9 +84,9 @@ layout-image: $(LAYOUT)
 check-sequence: $(SEQUENCE_TB)
 	vvp -n $<
 
-$(SEQUENCE_TB): rtl/sar_ctrl.sv rtl/sar_clock_gate.sv rtl/tb/sar_ctrl_sequence_tb.sv
+$(SEQUENCE_TB): rtl/sar_ctrl.sv rtl/sar_clock_gate.sv rtl/tb/sar_ctrl_sequence_tb.sv rtl/tb/sar_array.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I rtl/tb -o $@ $(filter %.sv,$^)
 
 # build the controller's logic bench around the model (Verilator) and its reset test (Icarus)
 LOGIC_RTL := $(filter-out rtl/sar_ctrl_cosim.sv,$(RTL))
@@ -102,9 +102,9 @@ $(LOGIC_TB): $(LOGIC_RTL) model/sar_core_model.sv rtl/tb/sar_ctrl_logic_tb.sv
 	  || (tail -20 build/logic/verilator.log; false)
 	cp build/logic/obj/sar_ctrl_logic $@
 
-$(RESET_TB): $(LOGIC_RTL) rtl/tb/sar_ctrl_reset_tb.sv
+$(RESET_TB): $(LOGIC_RTL) rtl/tb/sar_ctrl_reset_tb.sv rtl/tb/sar_array.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I rtl/tb -o $@ $(filter %.sv,$^)
 
 # run the main transient at typical and print the codes
 sim: all

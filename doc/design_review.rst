@@ -210,12 +210,15 @@ the extracted array, and the controller's from its routed netlist.
        with every group gated, against 120 uW with the core.
      - blocking
      - The 86 dac controls are decoded from the nine decisions and the step counter, so the parts hold no register.
-       The decisions are clocked through one sg13g2_lgcp_1 in the decision cycles and the code through another once
-       a frame, so only the 4-bit counter and three control flip-flops see every edge (27 flip-flops in all). The
-       clock tree is built without latency balancing and with small buffers, which took it from 27.6 to 8.3 uW.
-     - ``make controller-power`` on the routed netlist with eight frames of the dc inputs in Icarus: 57.7 uW at tt
-       with the Liberty as shipped (counter and control flops 17.3, decisions 10.1, code 1.5, decode 12.6, clock
-       tree 8.3, gates 2.5, hold cells 3.9, port buffers 1.6). The dc bench adds the same figure to the core's
+       The decisions are clocked in two groups, each through its own sg13g2_lgcp_1 in its own decision cycles, and
+       the code through a third once a frame, so only the 4-bit counter and three control flip-flops see every
+       rising edge (27 flip-flops in all, with the falling-edge flip-flop of the two-step return on the last
+       decision group's gated clock). The clock tree is built without latency balancing and with small buffers,
+       which took it from 27.6 to 8.3 uW.
+     - ``make controller-power`` on the routed netlist with eight frames of the dc inputs in Icarus: 51.8 uW at tt
+       with the Liberty as shipped (counter and control flops 17.2, decisions 6.0, code 1.5, decode 10.7, clock
+       tree 8.0, gates 3.4, hold cells 3.6, port buffers 1.5); 57.7 uW before the register was split and the
+       two-step return was added. The dc bench adds the same figure to the core's
        transient power for ``dc.power_uw``. ``make check-sequence`` converts every mid-code input exactly in both
        modes, and the logic bench checks 57,465 codes against the model's quantiser with no failure.
    * - V2
@@ -223,21 +226,22 @@ the extracted array, and the controller's from its routed netlist.
        57 fJ of clock energy a cycle where the conditioned groups give 25 fJ.
      - major
      - The power row takes the higher of the two readings, so it holds under either.
-     - ``make controller-power`` prints both: 57.7 uW as shipped and 44.4 uW with the unconditioned groups removed
-       from a run-time copy of the Liberty. The transistor-level run of the controller's cells in ngspice is not
-       built yet and is listed in ``signoff/pending``.
+     - ``make controller-power`` prints both: 51.8 uW as shipped and 40.9 uW with the unconditioned groups removed
+       from a run-time copy of the Liberty. ``make controller-spice`` runs the routed netlist on the kit's cell
+       netlists in ngspice (see the controller notes).
    * - V3
      - Returning the drivers on the edge that raises smp pulled a top plate at 0.05 V to -0.12 V and put 1.431 V
        across the input pair from gate to drain at ss, 1.32 V, -20 C. The fix the review proposed, returning them at
        the end of cycle 0 with the switch on, was worse: the 200 ohm source can't follow a driver edge, so top_p
        fell to -0.46 V and the pair saw 1.77 V.
      - major
-     - The drivers return at the start of the hold cycle, cycle 15, with both switches off, so each top plate floats
-       back to its own sample before tracking starts.
+     - The drivers return in the hold cycle, cycle 15, with both switches off, so each top plate floats back to its
+       own sample before tracking starts: the C256 parts at its start and the rest on its falling edge (see V6).
      - tracking_stress (a -1.0 V input, then the tracking edge after that full-scale conversion): 1.290 V from gate
        to drain at ss, 1.32 V, -20 C and 1.299 V at ff_hot, lowest top plate -0.19 V and -0.07 V. Drain to source
-       stays at 1.342 and 1.338 V, the evaluation's own stress, listed in ``signoff/pending``. ``make
-       check-sequence`` checks the return at the start of cycle 15 in every frame.
+       stays at 1.342 and 1.338 V, the evaluation's own stress, listed in ``signoff/pending``. With the two-step
+       return, 1.299 V and 1.300 V, lowest top plate 0.019 and 0.041 V. ``make check-sequence`` checks both return
+       steps in every frame.
    * - V5
      - The lock's array_dnl row carried no reason, so signoff refused the cdac deck, and the row was filed as a
        tool fault.
@@ -266,11 +270,14 @@ the extracted array, and the controller's from its routed netlist.
        runs in the converter with its controller: power-up, the full-scale sine from 200 ohm and 0 ohm, an input
        driven to either rail through 200 ohm, and a reset in mid-conversion.
      - bootstrap_stress at ff_hot and at ss, 1.32 V, -20 C: within the full-scale input range every pair stays
-       within vdd (nearest 8.6 mV below, at ff_hot). With an input at a rail the plate sampled at 0 V dips to
-       -0.12 and -0.24 V while every driver returns in the hold cycle, and the switch sees 1.443 and 1.564 V from
-       drain to source, listed in ``signoff/pending``. Three attempts on the return, in scratch runs, brought it to
-       1.351 V (two return steps) and at best 1.321 V, and none can reach vdd, because the switch's charge release
-       leaves a plate sampled at 0 V below 0 V. The dc bench at tt keeps its eight conversions (0.405 LSB).
+       within vdd (nearest 8.6 mV below, at ff_hot). With an input at a rail the plate sampled at 0 V dipped to
+       -0.12 and -0.24 V while every driver returned at once in the hold cycle, and the switch saw 1.443 and 1.564 V
+       from drain to source. Three attempts on the return, in scratch runs, brought it to 1.351 V (two return steps)
+       and at best 1.321 V, and none can reach vdd, because the switch's charge release leaves a plate sampled at
+       0 V below 0 V. The controller now returns in two steps: 1.329 and 1.351 V. Mbottom_in is then the worst
+       device, 1.346 and 1.357 V as the switch turns on towards the input at vdd, and three attempts on the turn-on
+       reach 1.340 and 1.353 V at best. Both stay in ``signoff/pending``. The dc bench at tt keeps its eight
+       conversions (0.405 LSB).
    * - V7
      - The Makefile ignored xschem's exit code while netlisting sar_driver through a wrapper with four open pins, so
        a real error in the schematic would have passed.

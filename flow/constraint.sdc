@@ -19,8 +19,23 @@ set_load 0.0031 $dac_outputs
 set_output_delay -clock clk -max [expr {31.25 - 3.0}] $dac_outputs
 set_output_delay -clock clk -min 0.0 $dac_outputs
 
-# smp switches the bootstrapped samplers on the same edges as the array, so it gets the same 3.0 ns
-set_load 0.0031 [get_ports smp]
+# The parts below C256 return on the falling edge of the hold cycle, from a flop on that edge, and get the same
+# 3.0 ns from it. Each path is checked against the edge that launched it: a path from a rising edge against the
+# rising-edge budget above, a path from the falling edge against the falling-edge budget here.
+set late_outputs [get_ports {dac_p[0] dac_p[1] dac_p[2] dac_p[3] dac_p[4] dac_p[5] dac_p[6] dac_p[7] dac_p[8]
+  dac_p[9] dac_p[10] dac_p[11] dac_p[12] dac_p[13] dac_p[14] dac_p[15] dac_p[16] dac_p[17] dac_p[18] dac_p[19]
+  dac_p[20] dac_p[21] dac_p[22] dac_p[23] dac_p[24] dac_p[25] dac_p[26]
+  dac_n[0] dac_n[1] dac_n[2] dac_n[3] dac_n[4] dac_n[5] dac_n[6] dac_n[7] dac_n[8]
+  dac_n[9] dac_n[10] dac_n[11] dac_n[12] dac_n[13] dac_n[14] dac_n[15] dac_n[16] dac_n[17] dac_n[18] dac_n[19]
+  dac_n[20] dac_n[21] dac_n[22] dac_n[23] dac_n[24] dac_n[25] dac_n[26]}]
+set_output_delay -clock clk -clock_fall -add_delay -max [expr {31.25 - 3.0}] $late_outputs
+set_output_delay -clock clk -clock_fall -add_delay -min 0.0 $late_outputs
+set_false_path -rise_from [get_clocks clk] -through $late_outputs -fall_to [get_clocks clk]
+set_false_path -fall_from [get_clocks clk] -through $late_outputs -rise_to [get_clocks clk]
+
+# smp switches the bootstrapped samplers on the same edges as the array, so it gets the same 3.0 ns. Its 12.8 fF
+# are the core's 12 fF wire estimate along the array and the input devices of both switches.
+set_load 0.0128 [get_ports smp]
 set_output_delay -clock clk -max [expr {31.25 - 3.0}] [get_ports smp]
 set_output_delay -clock clk -min 0.0 [get_ports smp]
 
@@ -30,9 +45,9 @@ set_load 0.0031 $result_outputs
 set_output_delay -clock clk -max 15.625 $result_outputs
 set_output_delay -clock clk -min 0.0 $result_outputs
 
-# cmp_clk is a clock to the comparator, so it gets a load and no delay budget. The 10 fF stands for the
-# clocked tail and reset devices of the preamp and latch.
-set_load 0.010 [get_ports cmp_clk]
+# cmp_clk is a clock to the comparator, so it gets a load and no delay budget. Its 16.1 fF are the core's 6 fF
+# wire estimate and the clocked devices of the preamp and latch.
+set_load 0.0161 [get_ports cmp_clk]
 
 # The comparator decides at most 8 ns after cmp_clk rises, and cmp_clk rises after the falling clk edge has
 # passed the clock tree and the gate. With -reference_pin the delay counts from that rising edge at the cmp_clk

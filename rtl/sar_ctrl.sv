@@ -16,11 +16,14 @@ module sar_ctrl (
 );
 
   // The count runs one cycle behind the frame cycle (cycle 15 is count 14).
-  // The drivers return to the sampling state at the start of the hold cycle,
-  // while both switches are still off, so each top plate floats back to its
-  // sample. Returning them in cycle 0, with the switch on, kicked a plate at
-  // 0.05 V down to -0.46 V, because the 200 ohm source can't follow a driver
-  // edge.
+  // The drivers return to the sampling state in the hold cycle, while both
+  // switches are still off, so each top plate floats back to its sample.
+  // Returning them in cycle 0, with the switch on, kicked a plate at 0.05 V
+  // down to -0.46 V, because the 200 ohm source can't follow a driver edge.
+  // The C256 parts return at the start of the hold cycle and the rest on its
+  // falling edge. Returning all at once took a plate sampled at 0 V down to
+  // -0.24 V for a nanosecond, 1.56 V across a switch whose input sat at vdd;
+  // in two steps the dip is 8 to 14 times shallower.
   localparam logic [3:0] HOLD_COUNT     = 4'd14;
   localparam logic [3:0] TRACK_COUNT    = 4'd15;
   localparam logic [3:0] LAST_TRACK     = 4'd3;
@@ -35,12 +38,14 @@ module sar_ctrl (
   logic [3:0] count_next;
   logic       track;
   logic       window;
-  logic       loaded;
-  logic       live;
+  logic       live, late, live_late;
   logic [9:1] decision;
-  logic [9:1] done;
-  logic       decision_clk, code_clk;
-  logic       decide, load_code;
+  logic [4:1] first_decisions;
+  logic [9:5] last_decisions;
+  logic [9:1] done, done_late;
+  logic [42:0] moved_p, moved_n, late_p, late_n;
+  logic       first_clk, last_clk, code_clk;
+  logic       decide_first, decide_last, load_code;
 
   assign count_next = count + 4'd1;
 
@@ -69,25 +74,35 @@ module sar_ctrl (
   assign smp     = track & en;
   assign cmp_clk = ~clk & window & en;
 
-  // Gate the decision and code clocks
-  assign decide    = (count >= FIRST_DECISION && count <= LAST_STEP) || (loaded && !en);
-  assign load_code = en && count == LAST_DECISION;
+  // Gate the decision and code clocks. The decision register is clocked in
+  // two groups, each only in its own decision cycles: 46 flip-flop clocks a
+  // frame instead of 81, for one more gate. The last group's gate stays open
+  // for the last decision too, so its falling edge in the hold cycle can
+  // clock late.
+  assign decide_first = count >= FIRST_DECISION && count <= FIRST_DECISION + 4'd3;
+  assign decide_last  = count >= FIRST_DECISION + 4'd4 && count <= LAST_DECISION;
+  assign load_code    = en && count == LAST_DECISION;
 
-  sar_clock_gate decision_gate (.clk, .enable(decide), .gated_clk(decision_clk));
+  sar_clock_gate first_gate (.clk, .enable(decide_first), .gated_clk(first_clk));
+  sar_clock_gate last_gate (.clk, .enable(decide_last), .gated_clk(last_clk));
   sar_clock_gate code_gate (.clk, .enable(load_code), .gated_clk(code_clk));
 
   // Collect the decisions at fixed places; cmp_n only confirms the latch.
-  // loaded drops on the first edge of a standby.
-  always_ff @(posedge decision_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      decision <= '0;
-      loaded   <= 1'b0;
-    end else begin
-      loaded <= en;
-      for (int k = 1; k <= 9; k++)
-        if (count == FIRST_DECISION + 4'(k - 1)) decision[k] <= cmp_p;
-    end
-  end
+  // Decision k is written on the edge that lets the decode show step k, so a
+  // standby or a reset leaves nothing stale in the decode.
+  always_ff @(posedge first_clk or negedge rst_n)
+    if (!rst_n) first_decisions <= '0;
+    else
+      for (int k = 1; k <= 4; k++)
+        if (count == FIRST_DECISION + 4'(k - 1)) first_decisions[k] <= cmp_p;
+
+  always_ff @(posedge last_clk or negedge rst_n)
+    if (!rst_n) last_decisions <= '0;
+    else
+      for (int k = 5; k <= 9; k++)
+        if (count == FIRST_DECISION + 4'(k - 1)) last_decisions[k] <= cmp_p;
+
+  assign decision = {last_decisions, first_decisions};
 
   // Register the code once a frame
   always_ff @(posedge code_clk or negedge rst_n) begin
@@ -96,11 +111,26 @@ module sar_ctrl (
                   decision[8], decision[9], cmp_p};
   end
 
-  // Mark the steps made so far; reset, standby, the hold cycle and tracking decode none
-  assign live = loaded && en && count <= LAST_DECISION;
+  // Mark the steps made so far; reset, standby, the hold cycle and tracking
+  // decode none, apart from the parts below C256 in the first half of the
+  // hold cycle
+  assign live = en && count <= LAST_DECISION;
+
+  // Keep the steps of the parts below C256 until the falling edge of the hold
+  // cycle. late is set on the falling edge of the last decision cycle and
+  // cleared on that of the hold cycle; valid marks a hold cycle that ends a
+  // conversion, so a late left set by a standby shows nothing.
+  always_ff @(negedge last_clk or negedge rst_n)
+    if (!rst_n) late <= 1'b0;
+    else late <= live;
+
+  assign live_late = live || (late && valid && en);
 
   always_comb
-    for (int k = 1; k <= 9; k++) done[k] = live && count >= FIRST_DECISION + 4'(k);
+    for (int k = 1; k <= 9; k++) begin
+      done[k]      = live && count >= FIRST_DECISION + 4'(k);
+      done_late[k] = live_late && count >= FIRST_DECISION + 4'(k);
+    end
 
   // Decode the parts that one side has moved away from the sampling state.
   // Step k follows decision k and moves 2^(9-k) units a side, and higher[k]
@@ -143,7 +173,13 @@ module sar_ctrl (
     return moved;
   endfunction
 
-  assign dac_p = SAMPLE ^ moved_parts(crs_en, decision, done);
-  assign dac_n = SAMPLE ^ moved_parts(crs_en, ~decision, done);
+  // The C256 parts follow done, the rest done_late. Decoding them apart keeps
+  // late out of the C256 controls, which must settle after the rising edge.
+  assign moved_p = moved_parts(crs_en, decision, done);
+  assign moved_n = moved_parts(crs_en, ~decision, done);
+  assign late_p  = moved_parts(crs_en, decision, done_late);
+  assign late_n  = moved_parts(crs_en, ~decision, done_late);
+  assign dac_p   = SAMPLE ^ {moved_p[42:27], late_p[26:0]};
+  assign dac_n   = SAMPLE ^ {moved_n[42:27], late_n[26:0]};
 
 endmodule

@@ -144,7 +144,7 @@ unannotated     0
 Total                5.8e-05 5.0e-06 0.0 6.3e-05 100.0%
 == cells
 cell sg13g2_dfrbpq_1 1e-05 0 0 1e-05 count[0]$_DFF_PN0_
-cell sg13g2_dfrbpq_1 1e-05 0 0 1e-05 decision[1]$_DFFE_PN0P_
+cell sg13g2_dfrbpq_1 1e-05 0 0 1e-05 first_decisions[1]$_DFFE_PN0P_
 cell sg13g2_dfrbpq_1 1e-05 0 0 1e-05 code[0]$_DFF_PN0_
 cell sg13g2_buf_4 1e-05 0 0 1e-05 clkbuf_0_clk
 cell sg13g2_lgcp_1 1e-05 0 0 1e-05 code_gate.gate

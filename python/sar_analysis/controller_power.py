@@ -11,6 +11,8 @@ from .flow_bench import LIBERTY, RESULTS, ROOT, SDC, check_fresh, need_file
 CELL_MODELS = LIBERTY.parent / "verilog"
 TYPICAL = LIBERTY / "sg13g2_stdcell_typ_1p20V_25C.lib"
 TESTBENCH = ROOT / "flow" / "sar_ctrl_power_tb.sv"
+# the ideal array that the testbench includes
+TESTBENCH_INCLUDE = ROOT / "rtl" / "tb"
 SCOPE = "sar_ctrl_power_tb/dut"
 INPUTS = [0.875, -0.125, 0.375, -0.625, 0.625, -0.375, 0.125, -0.875]
 VREF = 1.0
@@ -149,7 +151,7 @@ def classify(master, name, clock_gate_cells):
     if SEQUENTIAL.match(master):
         if name.startswith("code["):
             return "code_register"
-        if name.startswith("decision["):
+        if name.startswith(("first_decisions[", "last_decisions[")):
             return "decision_register"
         return "control_flops"
     if PORT_BUFFER.match(name):
@@ -244,8 +246,8 @@ def simulate(folder, netlist):
     """Run the eight frames on the routed netlist in Icarus and return the VCD and the codes."""
     program = folder / "sar_ctrl_power.vvp"
     vcd = folder / "sar_ctrl_power.vcd"
-    run(["iverilog", "-g2012", "-o", str(program), str(need_file(TESTBENCH)), str(netlist),
-         str(need_file(CELL_MODELS / "sg13g2_stdcell.v")), str(need_file(CELL_MODELS / "sg13g2_udp.v"))],
+    run(["iverilog", "-g2012", "-I", str(TESTBENCH_INCLUDE), "-o", str(program), str(need_file(TESTBENCH)),
+         str(netlist), str(need_file(CELL_MODELS / "sg13g2_stdcell.v")), str(need_file(CELL_MODELS / "sg13g2_udp.v"))],
         folder / "iverilog.log", "iverilog")
     output = run(["vvp", "-n", str(program), f"+vcd={vcd}"], folder / "vvp.log", "the Icarus run")
     return need_file(vcd), check_codes(output)

@@ -132,7 +132,8 @@ def icarus_decisions(folder, netlist):
     program = folder / "sar_ctrl_decisions.vvp"
     decisions = folder / "decisions.txt"
     models = controller_power.CELL_MODELS
-    run(["iverilog", "-g2012", "-o", str(program), str(need_file(controller_power.TESTBENCH)), str(monitor),
+    run(["iverilog", "-g2012", "-I", str(controller_power.TESTBENCH_INCLUDE), "-o", str(program),
+         str(need_file(controller_power.TESTBENCH)), str(monitor),
          str(netlist), str(need_file(models / "sg13g2_stdcell.v")), str(need_file(models / "sg13g2_udp.v"))],
         folder / "iverilog.log", "iverilog")
     output = run(["vvp", "-n", str(program), f"+vcd={folder / 'sar_ctrl_decisions.vcd'}",

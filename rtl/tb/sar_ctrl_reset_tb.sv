@@ -7,7 +7,9 @@ module sar_ctrl_reset_tb;
   localparam real TCLK   = 31.25;
   localparam int  FRAMES = 10;
 
-  localparam logic [42:0] SAMPLE = {8'h00, 8'hff, 7'h00, 7'h7f, 13'b0_1010_1010_1010};
+  localparam int  PARTS  = 43;
+
+  `include "sar_array.svh"
 
   // rst_n starts unknown, as every register does
   logic clk = 1'b0;

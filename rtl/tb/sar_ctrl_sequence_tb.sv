@@ -24,41 +24,7 @@ module sar_ctrl_sequence_tb;
 
   always #(TCLK / 2) clk = ~clk;
 
-  // Units of each part, with C128 at 13 to 26 and C256 at 27 to 42
-  function automatic int units(input int index);
-    int position;
-    if (index == 0) return 1;
-    if (index <= 12) return 1 << ((index - 1) / 2);
-    position = index < 27 ? (index - 13) % 7 : (index - 27) % 8;
-    return position == 0 ? 1 : 1 << (position - 1);
-  endfunction
-
-  // Parts at vref while sampling: the a-halves and their parts
-  function automatic logic is_a(input int index);
-    if (index >= 1 && index <= 12) return index % 2 == 1;
-    return (index >= 13 && index <= 19) || (index >= 27 && index <= 34);
-  endfunction
-
-  function automatic logic [42:0] sampling_state();
-    logic [42:0] state;
-    for (int i = 0; i < PARTS; i++) state[i] = is_a(i);
-    return state;
-  endfunction
-
-  localparam logic [42:0] SAMPLE = sampling_state();
-
-  int part_units[PARTS];
-
-  initial foreach (part_units[i]) part_units[i] = units(i);
-
-  // Charge moved onto one top plate since sampling, in units
-  function automatic int moved_units(input logic [42:0] dac);
-    int total;
-    total = 0;
-    for (int i = 0; i < PARTS; i++)
-      if (dac[i] != SAMPLE[i]) total += SAMPLE[i] ? -part_units[i] : part_units[i];
-    return total;
-  endfunction
+  `include "sar_array.svh"
 
   // Array and ideal comparator
   real vinp, vinn, held_p, held_n;
@@ -167,8 +133,21 @@ module sar_ctrl_sequence_tb;
       step_p = moved_units(dac_p) - moved_units(was_p);
       step_n = moved_units(dac_n) - moved_units(was_n);
       if (decision == 10) begin
+        // The C256 parts return at the start of the hold cycle, the rest on its falling edge
+        if (dac_p[42:27] !== SAMPLE[42:27] || dac_n[42:27] !== SAMPLE[42:27])
+          error($sformatf("code %0d: C256 parts not back at the start of the hold cycle", target));
+        if (dac_p[26:0] !== was_p[26:0] || dac_n[26:0] !== was_n[26:0])
+          error($sformatf("code %0d: parts below C256 left their state at the start of the hold cycle", target));
+        @(negedge clk);
+        #1;
+        for (int i = 0; i < 27; i++) begin
+          if (dac_p[i] !== last_p[i]) moves_p[i]++;
+          if (dac_n[i] !== last_n[i]) moves_n[i]++;
+        end
+        last_p = dac_p;
+        last_n = dac_n;
         if (dac_p !== SAMPLE || dac_n !== SAMPLE)
-          error($sformatf("code %0d: drivers not back in the sampling state for the hold cycle", target));
+          error($sformatf("code %0d: drivers not back in the sampling state on the hold cycle's falling edge", target));
       end else begin
         if (step_p - step_n != (higher_p ? -weight : weight))
           error($sformatf("code %0d step %0d: differential moved %0d units, not %0d", target, decision + 1,

@@ -57,7 +57,7 @@ controller power figures from the whole `.ci/run` on a clean clone of the commit
 | the model on the sine's eight samples, parameters from the same run | 0.51 LSB at tt, 0.37 at ss_cold, 0.61 at ff_hot; codes equal to the transistors' at tt and ff_hot | | sine, `make sine-corners` |
 | top-plate common mode at the 80 decisions of the dc run | spread 2.20 mV at tt, 2.19 at ss_cold, 2.20 at ff_hot | | dc |
 | CRS reversals in the eight conversions | 76 at each corner | | dc |
-| total power, core from the transient and the routed controller from OpenSTA as shipped | 78.2 uW at tt: 14.1 uW from vdd, 6.4 uW from vref, 57.7 uW controller | at most 120 | dc, tt |
+| total power, core from the transient and the routed controller from OpenSTA as shipped | 72.6 uW at tt: 14.1 uW from vdd, 6.7 uW from vref, 51.8 uW controller | at most 120 | dc, tt |
 | model against transistor codes, eight DC inputs, parameters from the same run | 0 LSB rms at tt, 0.5 at ss_cold, 0.61 at ff_hot | at most 1 | dc |
 | model mismatch draws within 0.6 LSB DNL and 0.8 LSB INL, best fit, of 200 | 200 at tt, 200 at ss_cold, 198 at ff_hot | at least 196 | model |
 | model SNDR, 0.96 V peak at 995.6 kHz, worst of three start phases | 60.68 dB at tt, 60.85 at ss_cold, 60.11 at ff_hot | at least 57, stretch 59 | model |
@@ -72,14 +72,14 @@ controller power figures from the whole `.ci/run` on a clean clone of the commit
 | comparator decision time at 1 mV beyond its offset, 0.5 V | 3.75 ns at tt, 4.79 ns at ss_cold, 5.37 ns at ss, 1.08 V, 85 C | at most 8 ns | comparator_offset, `make crossings` |
 | comparator input capacitance in reset, power | 9.0 fF, 9.6 uW at tt | about 10 fF, about 10 uW | comparator_offset, tt |
 | bootstrap device pairs, inputs within 0.05 to 1.05 V, power-up, sine from 200 and 0 ohm, reset in mid-conversion | every pair within vdd, nearest 8.6 mV below at ff_hot and 44 mV below at ss, 1.32 V, -20 C | at most vdd | bootstrap_stress |
-| bootstrap device pairs, one input at a rail through 200 ohm | switch drain to source 1.443 V at ff_hot and 1.564 V at ss, 1.32 V, -20 C (missed; 1.321 V at best in three scratch attempts) | at most vdd | bootstrap_stress, bootstrap notes |
+| bootstrap device pairs, one input at a rail through 200 ohm | Mbottom_in drain to source 1.346 V at ff_hot and 1.357 V at ss, 1.32 V, -20 C; the switch 1.329 and 1.351 V with the two-step return (1.443 and 1.564 V before); missed, three attempts each on the return and the turn-on | at most vdd | bootstrap_stress, bootstrap notes |
 | bootstrap tracking time constant in the first frame after power-up, power of both switches | 2.66 ns and 8.0 uW at ff_hot, 9.50 ns at ss_cold | at most 10 ns; about 8 uW at tt | bootstrap_stress |
 | bootstrap third harmonic, full scale at 0.95 MHz | -73.9 dBFS at tt, -75.7 at ss_cold, -72.3 at ff_hot | at most -70 dBFS | bootstrap_distortion, `make sine-corners` |
-| comparator input pair across a reset in mid-conversion and over the tracking edge after a full-scale conversion | 1.300 V gate to drain and 1.337 V drain to source (missed) at ff_hot; 1.290 V and 1.342 V at ss, 1.32 V, -20 C, in a run before the power-up start; with an input at a rail, 1.350 V gate to drain at ff_hot in scratch runs (missed) | at most vdd | reset_stress, tracking_stress, bootstrap notes |
-| controller power at tt, routed, eight dc frames | 57.7 uW from OpenSTA with the Liberty as shipped, 44.4 uW from its state-conditioned groups alone, 43.6 uW on the kit's transistors in ngspice | budget 60 uW | `make controller-power`, `make controller-spice` |
+| comparator input pair across a reset in mid-conversion and over the tracking edge after a full-scale conversion | 1.300 V gate to drain and 1.337 V drain to source (missed) at ff_hot; 1.299 V and 1.342 V at ss, 1.32 V, -20 C; with an input at a rail, 1.350 V gate to drain at ff_hot and 1.349 V at ss, 1.32 V, -20 C in scratch runs (missed, three attempts) | at most vdd | reset_stress, tracking_stress, comparator notes |
+| controller power at tt, routed, eight dc frames | 51.8 uW from OpenSTA with the Liberty as shipped, 40.9 uW from its state-conditioned groups alone, 38.6 uW on the kit's transistors in ngspice | budget 60 uW | `make controller-power`, `make controller-spice` |
 | controller bench around the model, both modes, ramp, random inputs, 96 standby and 96 reset holds | 0 failures in 57,465 codes | 0 | logic |
 | unknown outputs after reset in Icarus, 664 check instants | 0 | 0 | logic |
-| routed controller: violations, setup and hold slack with a 5 % derate | 0; 0.228 ns at the slow corner; 0.105 ns at the fast corner | 0; at least 0; at least 0 | flow |
+| routed controller: violations, setup and hold slack with a 5 % derate | 0; 0.242 ns at the slow corner; 0.104 ns at the fast corner | 0; at least 0; at least 0 | flow |
 | CPU time of the full transient of the dc bench | 292 s at tt, 245 s at ss_cold, 242 s at ff_hot, with up to three benches running at once | at most 20 minutes at ss_cold | dc |
 | CPU time of the model bench | 344 s at tt, 434 s at ss_cold, 274 s at ff_hot, with up to three benches running at once | | model |
 
@@ -124,9 +124,11 @@ settles in well under the half cycle it is given. `python/sar_analysis/parts.py`
 A frame has 16 cycles of the 32 MHz clock. The switches track in cycles 0 to 4, the comparator evaluates while clk is
 low in cycles 5 to 14, and cycle 15 holds while the boot capacitors recharge. The controller takes each decision on
 the rising edge and moves the drivers right after it, so the array settles for half a cycle while the comparator
-resets. The code is registered after the tenth decision and `valid` pulses once a frame, in cycle 15. Every driver
-returns to the sampling state at the start of cycle 15, while both switches are still off, so each top plate floats
-back to its own sample before the switches turn on in cycle 0.
+resets. The code is registered after the tenth decision and `valid` pulses once a frame, in cycle 15. The drivers
+return to the sampling state in cycle 15, while both switches are still off, so each top plate floats back to its own
+sample before the switches turn on in cycle 0. The C256 parts return at the start of cycle 15 and the rest on its
+falling edge. A plate sampled at 0 V then dips 9 to 31 mV below ground in the return, where it dipped 0.12 to
+0.24 V with every part returning at once (bootstrap notes).
 
 After the first decision each step moves the differential top-plate voltage towards zero by 256, 128 and so on down to
 1 unit. For 2 units or more the higher side moves down by half the weight and the lower side up by the same amount,

@@ -18,8 +18,8 @@ at each decision, as in `doc/img/conversion_tt.png`.
 
 The tables come from the dc bench at tt on the schematic, in `signoff run signoff/sar_adc.toml --only spec` of the
 commit that brought the split-capacitor switching. The plot comes from `make plot-conversion`, the dc bench at tt
-with the extracted array on the commit that brought the datasheet, whose full transients start from power-up with
-both top plates at 0 V. That run gave the same codes in both frames read here. Every step moves the difference towards zero by its
+with the extracted array on the commit that brought the two-step return of the hold cycle, whose full transients
+start from power-up with both top plates at 0 V. That run gave the same codes in both frames read here. Every step moves the difference towards zero by its
 weight times 0.986, the top-node attenuation that also sets the 1.41 % gain error, and the common mode stays within
 2.1 mV of the 0.55 V input common mode in all 80 decisions of the run.
 

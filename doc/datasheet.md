@@ -44,7 +44,7 @@ model mismatch draws in each run.
 | comparator input-referred noise, worst of 0.5 to 0.6 V, an estimate from .noise | 196 | 224 | 280 | uV rms | schematic | sim comparator_noise |
 | comparator decision time at 1 mV beyond its offset, 0.5 V | | 3.75 | 5.37 (ss, 1.08 V, 85 C) | ns | schematic | comparator_offset, `make crossings` |
 | third harmonic of the sampled sine, switch alone | -75.7 | -73.9 | -72.3 | dBFS | schematic | bootstrap_distortion, `make sine-corners` |
-| total power, reference and controller included | | 78.2 | | uW | extracted layout and routed netlist | sim dc, tt |
+| total power, reference and controller included | | 72.6 | | uW | extracted layout and routed netlist | sim dc, tt, on the commit that brought the two-step return |
 | capacitor array area, one side, dummy ring and buses included | | 12,628 | | um² | layout | `signoff run signoff/sar_cdac.toml` |
 
 The whole `.ci/run` on a clean clone of the commit that brought the tracked-sine switch error (26.6 minutes on 8
@@ -53,10 +53,10 @@ tt the largest distance from the best-fit line was 0.46 LSB, the gain error 1.41
 1.5 LSB. On its model seeds the lowest SNDR was 59.95 dB (ff_hot, seed 1), the lowest draw count 199 of 200 and the
 INL sigma ratio 0.73 to 0.87.
 
-The power row takes the controller from OpenSTA on its routed netlist with the kit's Liberty as shipped (57.7 uW).
-The same netlist on the kit's transistors in ngspice draws 43.6 uW over eight frames (`make controller-spice`), and
-OpenSTA without the flip-flops' unconditioned clock-pin group gives 44.4 uW, so the figure above is conservative by
-about 14 uW.
+The power row takes the controller from OpenSTA on its routed netlist with the kit's Liberty as shipped (51.8 uW).
+The same netlist on the kit's transistors in ngspice draws 38.6 uW over eight frames (`make controller-spice`),
+and OpenSTA without the flip-flops' unconditioned clock-pin group gives 40.9 uW, so the figure above is conservative
+by 11 to 13 uW.
 
 ## Pins
 
@@ -81,8 +81,9 @@ narrows the range to 2.0 V/(1 + Cp/Ctot), which is the gain error above.
 A frame has 16 cycles of clk. The switches track in cycles 0 to 4 (156 ns), the comparator takes one decision per
 cycle in cycles 5 to 14, and cycle 15 holds while the boot capacitors recharge. The input is sampled where smp falls,
 at the start of cycle 5. The code is registered at the start of cycle 15 and valid pulses in that cycle, so a code
-appears 10 cycles (312.5 ns) after its sampling instant and one frame (500 ns) after the previous code. Every driver
-returns to its sampling state at the start of cycle 15, while both switches are off.
+appears 10 cycles (312.5 ns) after its sampling instant and one frame (500 ns) after the previous code. The drivers
+return to their sampling state in cycle 15, while both switches are off: the C256 parts at its start and the rest
+on its falling edge.
 
 After power-up, hold rst_n low for at least 11 clock cycles (344 ns) once the supplies have settled, so that the boot
 capacitors charge before the first tracking phase. The benches hold reset for 20 ns from empty boot capacitors: the
@@ -104,20 +105,21 @@ plate. The frame that was interrupted gives no code.
 
 ## Power by block
 
-The figures are at tt, 1.2 V, 27 C, from `sim dc` over eight conversions after reset. The core's figures come from
-the supply currents of the full transient, with the extracted array, and the controller's from OpenSTA on its routed
-netlist with activity from the same eight frames in Icarus.
+The figures are at tt, 1.2 V, 27 C, from `sim dc` over eight conversions after reset, on the commit that brought the
+two-step return. The core's figures come from the supply currents of the full transient, with the extracted array,
+and the controller's from OpenSTA on its routed netlist with activity from the same eight frames in Icarus.
 
 | block | power (uW) |
 |---|---|
 | core from vdd (comparator, both switches, the drivers' input inverters) | 14.1 |
-| core from vref (the array's drivers) | 6.4 |
-| controller, OpenSTA with the Liberty as shipped | 57.7 |
-| total | 78.2 |
+| core from vref (the array's drivers) | 6.7 |
+| controller, OpenSTA with the Liberty as shipped | 51.8 |
+| total | 72.6 |
 
-The controller's own budget is 60 uW. By group it draws 17.3 uW in the step counter and control flip-flops,
-10.1 uW in the decisions, 1.5 uW in the code register, 12.6 uW in the decode logic, 8.3 uW in the clock tree,
-2.5 uW in the two clock gates, 3.9 uW in hold repair cells and 1.6 uW in port buffers (`make controller-power`).
+The controller's own budget is 60 uW. By group it draws 17.2 uW in the step counter and control flip-flops (the
+falling-edge flip-flop of the two-step return among them), 6.0 uW in the decisions, 1.5 uW in the code register,
+10.7 uW in the decode logic, 8.0 uW in the clock tree, 3.4 uW in the three clock gates, 3.6 uW in hold repair cells
+and 1.5 uW in port buffers (`make controller-power`).
 
 ## Curves
 
@@ -138,9 +140,11 @@ The comparator noise comes from the schematic's .noise deck swept over the commo
 
 ![Comparator input-referred noise against common mode at tt, ss_cold and ff_hot](img/comparator_noise_cm.png)
 
-The conversion shows both top plates of the first frame of `sim dc` at tt, with the extracted array
-(`make plot-conversion`). The plates start from the power-up state, track the input, and step towards each other
-while the common mode stays at the input's.
+The conversion shows both top plates of the first frame of `sim dc` at tt, with the extracted array, on the commit
+that brought the two-step return (`make plot-conversion DC_RUN=build/two/dc_tt3`). The plates start from the power-up
+state, track the input, and step towards each other while the common mode stays at the input's. At the right, in
+the hold cycle, the C256 parts take each plate about half way back to its sample and the rest of the parts finish the
+return on the falling edge.
 
 ![Top plates of one conversion, extracted array](img/conversion_tt.png)
 
@@ -151,8 +155,7 @@ The array layout of one side, drawn by `layout/sar_cdac.py` (`make layout-image`
 ## Limits of use
 
 Keep each input within 0.05 to 1.05 V. An input driven to a rail through the source impedance converts to the end
-code, but the hold cycle after a sample at 0 V takes that top plate below ground for about a nanosecond, and if the
-other rail is then applied the sampling switch sees up to 1.56 V from drain to source at ss, 1.32 V, -20 C, and the
-comparator's input pair up to 1.35 V from gate to drain in the conversion that follows. Both stresses are listed in
-`signoff/pending`. The comparator's input pair also reaches 1.34 V from drain to source at the end of every
+code, but some pairs then exceed vdd for a fraction of a nanosecond in each frame: in the sampling switch's cell
+Mbottom_in up to 1.357 V and the switch up to 1.351 V from drain to source at ss, 1.32 V, -20 C, and the comparator's
+input pair up to 1.350 V from gate to drain at ff_hot. Both stresses are listed in `signoff/pending`. The comparator's input pair also reaches 1.34 V from drain to source at the end of every
 evaluation at the fast and high-supply corners, listed there too.

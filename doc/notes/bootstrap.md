@@ -89,26 +89,28 @@ supply, so its pair from vdd to vss is exactly vdd. At ss_cold the power-up fram
 drain to source, 20.7 mV above its own 1.08 V supply, because the 1.05 V input sits only 30 mV below vdd while
 boot_bottom dips below vss.
 
-With an input at a rail, three pairs exceed vdd, listed below at ff_hot and at ss, 1.32 V, -20 C. The item stays in
-`signoff/pending`.
+With an input at a rail, three pairs exceed vdd, listed below at ff_hot and at ss, 1.32 V, -20 C, with the drivers
+returning in two steps (`signoff sim signoff/sar_adc.toml bootstrap_stress --corner ff_hot` and `--corner ss_cold
+--at vdd=1.32`, runs in `build/two`). The item stays in `signoff/pending`.
 
 | device, pair | ff_hot | ss, 1.32 V, -20 C | state |
 |---|---|---|---|
-| Mswitch, drain to source | 1.443 V | 1.564 V | hold cycle after a frame sampled at 0 V, the input already at vdd |
-| Mbottom_in, drain to source | 1.346 V | 1.356 V | start of tracking from a 0 V sample towards an input at vdd |
+| Mbottom_in, drain to source | 1.346 V | 1.357 V | start of tracking from a 0 V sample towards an input at vdd |
+| Mswitch, drain to source | 1.329 V | 1.351 V | hold cycle after a frame sampled at 0 V, the input already at vdd (1.443 and 1.564 V when every driver returned at once) |
 | Mbottom_clamp, gate to drain at ff_hot, and boot_bottom to vss at ss (Mbottom_clamp, Mlink_on, the well) | 1.322 V | 1.343 V | start of the hold with the input at vdd |
 
-The first is a failure of the array, described below. In the second, boot_bottom dips 20 to 27 mV below vss while
-the gate charges through Mlink, and the gate edge lifts the input node 5 to 8 mV above vdd through 200 ohm. In the
-third, boot_bottom follows an input at vdd when smp falls. At ff_hot the clamp then dips 29 mV below vss, and at ss,
-1.32 V, -20 C boot_bottom rises 23 mV above vdd. The last two arise only because the input sits at exactly vdd, so
-any coupling at all exceeds it. The earlier bench, which pulled each held plate to a rail before tracking, found the
-switch at most 0.16 mV above vdd in the same way, from a start that no operation reaches.
+The second is a failure of the array's return, described below. In the first, boot_bottom dips 21 to 27 mV below
+vss while the gate charges through Mlink, and the gate edge lifts the input node 8 to 11 mV above vdd through
+200 ohm. In the third, boot_bottom follows an input at vdd when smp falls. At ff_hot the clamp then dips 29 mV below
+vss, and at ss, 1.32 V, -20 C boot_bottom rises 23 mV above vdd. The first and third arise only because the input
+sits at exactly vdd, so any coupling at all exceeds it. The earlier bench, which pulled each held plate to a rail
+before tracking, found the switch at most 0.16 mV above vdd in the same way, from a start that no operation reaches.
 
 ## Attempts on the rail-input return
 
-Three changes to the hold-cycle return of a plate sampled at 0 V were tried, in scratch copies only. None of them is in
-the design, and the failure described under "Top plate below its sample in the hold cycle" stays open.
+Three changes to the hold-cycle return of a plate sampled at 0 V were tried, in scratch copies first. The controller
+now takes attempt 1 (the controller notes, "Every part returning at once took a plate below ground"), and the
+failure described under "Top plate below its sample in the hold cycle" stays open with a smaller excess.
 
 Every figure comes from ngspice on a copy of the deck that `signoff sim signoff/sar_adc.toml tracking_stress` assembles
 with `--corner ss_cold --at vdd=1.32` and with `--corner ff_hot` (schematic with the extracted array). The copy drives vinp to vdd and vinn to 0 V through 200 ohm, swaps them 250 ns before the
@@ -144,10 +146,40 @@ None of the attempts removes the excess entirely, and none can. The plate sample
 exactly vdd, the switch sees vdd plus that offset through the whole hold even after a return without any dip (1.321 V
 in the runs with the 1 um NMOS).
 
-If the design takes one of these, take attempt 2, since it brings the excess down to 5 to 11 mV. It costs one
-tracking cycle (still above the 80 ns that 8 tau at tau = 10 ns needs), two flip-flops on the falling clock edge and
-a wider output decode. The logic, sequence and model benches would follow the later `smp`. Attempt 1 is the choice if
-the tracking time must stay. The drivers, and with them settling and the reference charge, stay as they are in both.
+The design takes attempt 1, because it keeps the tracking time and needs only one flip-flop on the falling edge.
+Attempt 2 would bring the excess down to 5 to 11 mV, but it costs one tracking cycle (125 ns instead of 156 ns, still
+above the 80 ns that 8 tau at tau = 10 ns needs), two flip-flops on the falling edge and a wider output decode, and it
+still misses. The drivers, and with them settling and the reference charge, stay as they were. With attempt 1 in the
+controller, the converter's own `bootstrap_stress` gives the switch 1.329 V at ff_hot and 1.351 V at ss, 1.32 V,
+-20 C, as the scratch runs did.
+
+## Attempts on the switch's turn-on towards an input at vdd
+
+With the two-step return in the design, Mbottom_in is the worst device with an input at a rail: 1.346 V at ff_hot
+and 1.357 V at ss, 1.32 V, -20 C from drain to source, 7 to 9 ns after `smp` rises from a plate sampled at 0 V
+towards vinp at vdd. Mlink connects the gate to boot_top, and the gate rises from 0.2 to 1.0 V within about 0.1 ns.
+boot_top drops by 0.13 V as it shares its charge with the gate, and boot_bottom follows it through the boot
+capacitor to 21 mV (ff_hot) and 27 mV (ss, 1.32 V, -20 C) below vss while Mbottom_clamp, whose gate is already
+falling, holds it. The same edge lifts the input node 8 to 11 mV above vdd through the switch's overlap and the
+200 ohm source. Three changes were tried on
+copies of the converter's `bootstrap_stress` deck at both corners, each in its own folder under `build/bootfix`, with
+only the cell's device sizes changed in the copy. The figure is the worst pair of any bootstrap device.
+
+| attempt | change | ff_hot | ss, 1.32 V, -20 C | runs |
+|---|---|---|---|---|
+| none | as designed | 1.346 V (Mbottom_in) | 1.357 V (Mbottom_in) | `build/two` |
+| 1 | Mlink_on 0.15 um wide instead of 0.5 um, so link falls and the gate rises more slowly | 1.344 V (boot_bottom at the start of the hold) | 1.374 V (Mbottom_in) | linkon015_ff, linkon015_ss |
+| 1, wider | Mlink_on 0.3 um wide | 1.340 V (Mbottom_in) | 1.363 V (Mbottom_in) | linkon03_ff, linkon03_ss |
+| 2 | Mclamp_delay 10 um long instead of 5 um, so the clamp holds boot_bottom longer | 1.349 V (Mbottom_in) | 1.367 V (Mbottom_in) | clampdelay10_ff, clampdelay10_ss |
+| 3 | Mlink 3 um wide instead of 6 um | 1.347 V (Mbottom_in) | 1.353 V (Mbottom_in) | mlink3_ff, mlink3_ss |
+
+A slower link lowers the gate's slew but leaves boot_bottom floating longer, because the clamp releases it on a
+fixed delay, so the dip grows at ss. A longer clamp delay holds boot_bottom through the edge but puts it under the
+boost's first charge, and both corners got worse. A narrower Mlink helps at ss by 4 mV and costs 1 mV at ff_hot,
+and it was the device that kept Mstack_top within vdd at the start of the hold ("Stack against the gate at the start
+of hold" below). None reaches vdd. The input node sits at exactly vdd from 200 ohm, and the switch that connects
+it to a plate at 0 V must turn on, so the charge that the turn-on draws or couples moves the input node or
+boot_bottom by some millivolts in any sizing. The design keeps its sizes, and the item stays in `signoff/pending`.
 
 ## Failures met on the way
 
@@ -251,4 +283,6 @@ vref, and they recover over about 2 ns. These edge figures come from hand-run co
 the inputs at the rails and the bottom plates saved. The plates that return upward do not overshoot, because the held
 b-halves sit on their NMOS. No single device size reaches it, and the three attempts in the section above show that
 a return in steps brings the excess down to 5 to 31 mV but no change removes it, because the switch's own charge
-release leaves the plate 0.5 to 1 mV below 0 V. It stays listed in `signoff/pending`.
+release leaves the plate 0.5 to 1 mV below 0 V. The controller now returns the C256 parts at the start of the hold
+cycle and the rest on its falling edge (attempt 1), which leaves the plate at -0.009 V at ff_hot and -0.031 V at ss,
+1.32 V, -20 C, and the switch at 1.329 and 1.351 V. It stays listed in `signoff/pending`.

@@ -98,6 +98,49 @@ edge while the switch is still off, and the top plate at 0.05 V dips to -0.12 V 
 plates of the parts that hold lag the fast return of the moving parts. With the first switch, which turned on within
 a nanosecond, the plate stayed above vss. This is not fixed yet and is listed in `signoff/pending`.
 
+## Input pair gate to drain with an input at a rail
+
+With vinp at vdd and vinn at 0 V through 200 ohm, the input device whose gate sits on the plate sampled at 0 V is
+off through the whole first decision, so nothing discharges its drain. When cmp_clk rises, the precharge device
+M5 (M4 on the other side) turns off and releases its channel charge into that drain, which goes 28 mV above vdd at
+ff_hot (19 mV at ss, 1.32 V, -20 C) and stays there for the evaluation. The gate is 1 to 2 mV below 0 V, so the pair
+sees 1.350 V and 1.340 V from gate to drain. Three changes were tried, in scratch copies of the rail-input deck of
+the bootstrap notes ("Attempts on the rail-input return", the same stimulus and corners), with the preamp replaced in
+the copy's cell netlist. Each run sits in its own folder under `build/cmpvgd`. None of them is in the design.
+
+| attempt | change | ss, 1.32 V, -20 C: gate to drain, drain to source | ff_hot: gate to drain, drain to source | runs |
+|---|---|---|---|---|
+| none | as designed | 1.340 V, 1.341 V | 1.350 V, 1.344 V | ref_ss132, ref_ff in `build/return` |
+| 1 | a PMOS dummy (0.5 um by 0.5 um) with source and drain on each preamp output and its gate on a local inverted clock | 1.336 V, 1.339 V | 1.339 V, 1.344 V | dummy0.5u_ss132, dummy0.5u_ff_hot |
+| 1, wider | the dummies 1 um and 1.5 um wide | 1.336 V, 1.336 to 1.338 V | 1.338 V, 1.344 V | dummy1u_*, dummy1.5u_* |
+| 2 | precharge devices 0.13 um long instead of 0.5 um | 1.357 V, 1.331 V | 1.332 V, 1.329 V | short_ss132, short_ff_hot |
+| 3 | a local clock buffer whose weak PMOS (0.3 um by 1 um) slows the rise of the preamp's clock | 1.343 V, 1.353 V | 1.343 V, 1.351 V | slowclk1u_ss132, slowclk1u_ff_hot |
+
+The dummies act only after the local inverter has switched. The peak comes in the first 100 ps of the clock edge,
+before that, so wider dummies leave it where it is. They only pull the drain further down afterwards, 108 mV below
+vdd with the 1.5 um dummy, which would move the start of every integration. The shorter precharge device releases a
+quarter of the channel charge and halves the peak at ff_hot. But it also recharges the outputs before the hold
+cycle's return, which the bootstrap notes describe under "Top plate below its sample in the hold cycle". At ss, 1.32 V,
+-20 C the plate's dip to -0.06 V then meets a drain already back at 1.295 V. The slower clock moves the release into
+the ramp but delays the tail, and drain to source grows at the end of evaluation.
+
+None can go below vdd. In every reset half cycle the precharge devices hold both outputs at exactly vdd while the
+gate sits on a plate sampled at 0 V, which the switch's charge release leaves 0.5 to 1 mV below 0 V. The same runs
+give 1.321 V over the reset half cycles alone (attempt 1, outside the clock edges). The design keeps its
+precharge devices and no dummies, since no attempt lowers both corners by more than 11 mV and each changes the
+comparator that the offset, noise and decision-time rows were closed on. The item stays in `signoff/pending` with
+its best figure.
+
+The attempts ran on the controller that returned every driver at once. With the two-step return of the controller
+notes, the same deck gives 1.350 V at ff_hot, where the peak is still the first decision, and 1.349 V at ss, 1.32 V,
+-20 C (two_ref_ff_hot and two_ref_ss132 in `build/cmpvgd`). At ss the peak moved to the falling edge of the hold
+cycle. The parts below C256 return there and take the plate sampled at 0 V to -0.031 V, while the precharged outputs
+already sit at 1.318 V. Before, the single return came at the start of the hold cycle, while the outputs were still
+rising from the last evaluation, so the comparator did not see the deeper dip. The worst of the two corners stays at
+1.350 V. `tracking_stress` and `reset_stress` on the two-step controller give 1.300 V from gate to drain and 1.337 V
+from drain to source at ff_hot, and `tracking_stress` gives 1.299 V and 1.342 V at ss, 1.32 V, -20 C (runs in
+`build/two`).
+
 ## Offset over 30 seeds
 
 `signoff sim signoff/sar_adc.toml comparator_offset --corner tt --samples 30 -j 2`, on the schematic, outside CI, on
