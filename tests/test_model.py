@@ -3,9 +3,11 @@
 import math
 import random
 
+import numpy as np
 import pytest
 
-from sar_analysis import LSB_V, model_run, switching
+from sar_analysis import LSB_V, model_bench, model_run, switching
+from sar_analysis.density import transition_linearity
 from sar_analysis.model_run import BINARY, convert, ideal_params
 from sar_analysis.parts import COUNT, UNITS
 from sar_analysis.records import RecordError
@@ -128,6 +130,38 @@ def test_switch_slope_term_is_taken_at_each_side_slope(sign):
     assert mismatches(held, codes) == []
     assert len(mismatches(RAMP, codes)) > len(RAMP) / 2
     assert convert(params, differential(RAMP)) == convert(ideal_params(), differential(RAMP))
+
+
+@pytest.mark.parametrize("plain", [False, True], ids=["crs", "plain"])
+def test_bisection_finds_the_ideal_core_transitions(plain, tmp_path):
+    gain, offset = 1.012, 2.0
+    levels, bracket = model_bench.transitions(ideal_params(gain=gain, offset_lsb=offset), plain, tmp_path)
+    expected = (np.arange(1, 1024) - 512 - offset) * LSB_V / gain
+    lsb = LSB_V / gain
+    print(f"bracket {bracket / lsb:.4f} LSB, largest error {np.max(np.abs(levels - expected)) / lsb:.4f} LSB")
+    assert bracket / lsb <= 1 / 32
+    assert np.max(np.abs(levels - expected)) <= bracket / 2 + 1e-9
+    result = transition_linearity(levels)
+    assert result["lsb"] == pytest.approx(lsb, rel=1e-4)
+    assert result["max_dnl_lsb"] < 2 * bracket / lsb
+    assert result["missing_codes"] == []
+
+
+def test_bisection_finds_a_mismatched_array_transitions(tmp_path):
+    rng = random.Random(12)
+    weights = {side: [units * (1 + 0.01 * rng.gauss(0, 1)) for units in UNITS] for side in "pn"}
+    params = ideal_params()
+    for side in "pn":
+        for index in range(COUNT):
+            params[f"g_{side}_{index}"] = weights[side][index] / 512
+    levels, bracket = model_bench.transitions(params, False, tmp_path)
+
+    # check each level against the switching model half a bracket either side
+    below = [switching_code(level - bracket / 2 - 1e-9, weights["p"], weights["n"])[0] for level in levels]
+    above = [switching_code(level + bracket / 2 + 1e-9, weights["p"], weights["n"])[0] for level in levels]
+    edges = np.arange(1, 1024)
+    assert np.all(np.array(below) < edges) and np.all(np.array(above) >= edges)
+    assert transition_linearity(levels)["max_dnl_lsb"] > 0.1
 
 
 def test_input_line_of_three_values_raises():

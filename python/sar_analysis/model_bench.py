@@ -9,7 +9,7 @@ import numpy as np
 
 from . import records
 from .decks import Signoff
-from .density import density
+from .density import find_transitions, transition_linearity
 from .model_params import SIDES, measure
 from .model_run import convert, set_gains, write_params
 from .parts import UNITS
@@ -20,7 +20,8 @@ DNL_LIMIT = 0.6
 INL_LIMIT = 0.8
 VCM = 0.55
 RAMP_PEAK = 1.03
-RAMP_POINTS = 12288
+RAMP_POINTS = 2048
+BISECTIONS = 5
 SINE_PEAK = 0.96
 SINE_POINTS = 4096
 SINE_CYCLES = 2039
@@ -38,9 +39,22 @@ def drawn_params(measured, rng):
     return params
 
 
-def ramp():
-    """A slow differential ramp a little past both ends of the range, at the input common mode."""
-    return [(VCM + v / 2, VCM - v / 2) for v in np.linspace(-RAMP_PEAK, RAMP_PEAK, RAMP_POINTS)]
+def differential(levels):
+    """Input pairs at the input common mode for differential levels in volts."""
+    return [(VCM + v / 2, VCM - v / 2) for v in levels]
+
+
+def transitions(params, plain, folder):
+    """Transition levels of one draw in volts, with noise off, and the width of the bracket that holds each.
+
+    A ramp of about two points a code a little past both ends of the range
+    brackets every transition within about half an LSB, and each bisection round
+    converts the middles of all 1023 brackets in one run of the model.
+    """
+    def codes(levels):
+        return convert(params, differential(levels), noise=False, plain=plain, folder=folder)
+
+    return find_transitions(codes, -RAMP_PEAK, RAMP_PEAK, RAMP_POINTS, BISECTIONS)
 
 
 def sine(phase):
@@ -51,15 +65,16 @@ def sine(phase):
             for s, c in zip(np.sin(angles), np.cos(angles))]
 
 
-def ramp_records(run, measured, base_seed, plain):
-    """DNL and INL of every mismatch seed in one switching mode."""
-    inputs = ramp()
+def draw_records(run, measured, base_seed, plain):
+    """DNL and INL of every mismatch seed in one switching mode, with the resolution of its transitions in LSB."""
+    folder = run.folder / ("model_plain" if plain else "model_crs")
     results = []
     for seed in range(SEEDS):
         params = drawn_params(measured, np.random.default_rng([base_seed, seed]))
-        codes = convert(params, inputs, seed=base_seed * 1000 + seed + 1, plain=plain,
-                        folder=run.folder / ("model_plain" if plain else "model_crs"))
-        results.append(density(codes))
+        levels, bracket = transitions(params, plain, folder)
+        result = transition_linearity(levels)
+        result["resolution_lsb"] = bracket / result["lsb"]
+        results.append(result)
         if (seed + 1) % 50 == 0:
             print(f"model seeds done in {'plain' if plain else 'CRS'} mode: {seed + 1} of {SEEDS}", flush=True)
     return results
@@ -69,15 +84,18 @@ def linearity(run, measured, base_seed):
     """Yield and INL spread of the model's mismatch seeds in both switching modes on the same draws, the two modes
     side by side."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        crs, plain = pool.map(lambda mode: ramp_records(run, measured, base_seed, mode), (False, True))
+        crs, plain = pool.map(lambda mode: draw_records(run, measured, base_seed, mode), (False, True))
     passed = sum(result["max_dnl_lsb"] <= DNL_LIMIT and result["max_inl_lsb"] <= INL_LIMIT for result in crs)
     worst = {"dnl": max(result["max_dnl_lsb"] for result in crs),
-             "inl": max(result["max_inl_lsb"] for result in crs)}
+             "inl": max(result["max_inl_lsb"] for result in crs),
+             "resolution": max(result["resolution_lsb"] for result in crs + plain)}
     sigma = {}
+    missing = {}
     for mode, results in (("crs", crs), ("plain", plain)):
-        values = [np.nan_to_num(result["inl_lsb"])[1:] for result in results]
+        values = [result["inl_lsb"][1:] for result in results]
         sigma[mode] = float(np.sqrt(np.mean(np.square(values))))
-    return passed, sigma, worst
+        missing[mode] = sum(bool(result["missing_codes"]) for result in results)
+    return passed, sigma, worst, missing
 
 
 def main():
@@ -103,7 +121,10 @@ def main():
     print(f"unit_sigma_pct = {measured['sigma'] * 100:.6g}")
 
     # mismatch yield and the INL spread of both modes
-    passed, sigma, worst = linearity(run, measured, base_seed)
+    passed, sigma, worst, missing = linearity(run, measured, base_seed)
+    print(f"transition_resolution_lsb = {worst['resolution']:.6g}")
+    for mode in ("crs", "plain"):
+        print(f"missing_code_draws_{mode} = {missing[mode]}")
     print(f"worst_dnl_lsb = {worst['dnl']:.6g}")
     print(f"worst_inl_lsb = {worst['inl']:.6g}")
     print(f"inl_sigma_crs_lsb = {sigma['crs']:.6g}")

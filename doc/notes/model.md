@@ -39,20 +39,38 @@ fails unless every part and the full transient print the same unit draws for bot
 
 ## Benches
 
-The model bench (`python3 -m sar_analysis.model_bench`) measures the parameters, then converts a 12,288-point ramp
-from -1.03 to +1.03 V differential (12 samples a code) on 200 mismatch draws. Each draw adds unit mismatch of the measured sigma to the
-nominal weights of the drawn array, and the ramp is converted once with CRS and once with plain switching on the same
-draw, noise included. The code density of each record gives DNL and INL with gain and offset removed. `yield_count`
-counts the CRS draws with |DNL| at most 0.6 LSB and |INL| at most 0.8 LSB, and `inl_sigma_ratio` is the rms INL with
-CRS over that with plain switching. `sndr_db` is the worst of a 4096-point coherent sine of 0.96 V peak at 995.6 kHz,
-taken at three start phases on this seed's own weights.
+The model bench (`python3 -m sar_analysis.model_bench`) measures the parameters, then finds the 1023 transition
+levels of 200 mismatch draws with noise off. Each draw adds unit mismatch of the measured sigma to the nominal weights
+of the drawn array and is taken once with CRS and once with plain switching. A noise-free ramp of 2048 points from
+-1.03 to +1.03 V differential (about two a code) brackets every transition between the first input that reaches its
+code and the input before. Five bisection rounds then halve all 1023 brackets at once, each round one run of the
+model, so every transition lies in a bracket of about 1/60 LSB. The bench prints the widest bracket in the draw's
+own LSB as `transition_resolution_lsb`.
+
+DNL and INL follow from the transitions (`transition_linearity` in `python/sar_analysis/density.py`). The LSB is the
+average width of codes 1 to 1022, DNL[k] is the width of code k less one LSB, and INL[k] is the error of the transition
+into code k after the least-squares line (gain and offset) is removed, positive when the transition comes late. Codes
+0 and 1023 are open at one end and carry no DNL, and code 0 has no INL. A code whose upper transition lies at or below its lower one is
+missing, with a DNL of -1 or less, and `missing_code_draws_crs` and `missing_code_draws_plain` count the draws that
+have one. `yield_count` counts the CRS draws with |DNL| at most 0.6 LSB and |INL| at most 0.8 LSB, and
+`inl_sigma_ratio` is the rms INL with CRS over that with plain switching. `sndr_db` is the worst of a 4096-point
+coherent sine of 0.96 V peak at 995.6 kHz, taken at three start phases on this seed's own weights, with noise on.
+
+At tt, `signoff sim signoff/sar_adc.toml model --corner tt --samples 0 -j 1` gave a yield of 200, a worst DNL of
+0.43 LSB, a worst INL of 0.31 LSB, an rms INL of 0.078 LSB with CRS and 0.122 LSB with plain switching (a ratio of
+0.64), no missing code and transitions to 0.016 LSB, in 225 CPU seconds. On the same draws of that run's parameter
+file, the code density of a 12,288-point ramp with noise on gave a ratio of 0.76 and a worst INL of 0.53 LSB, as CI
+did before. The noise in the histogram added about 0.07 LSB rms of INL to both modes. The same ramp with noise off gave
+a ratio of 0.66, and a noise-free ramp of 64 points a code agreed with the bisection within 0.017 LSB in DNL and INL
+on five draws in both modes.
 
 Plain switching is the controller's own mode with `crs_en` low, which the model bench selects with `+crs=0`: for
 every step the higher side lowers the whole a-half and the lower side raises the whole b-half, and no part is
 reversed.
 
 The sine on the model carries each side's slope, so a sample near the zero crossing, where the slope is largest,
-takes the lag and its change with the input. The DC inputs of the ramp and of the dc bench have no slope.
+takes the lag and its change with the input. The DC inputs of the transition search and of the dc bench have no
+slope.
 
 The sine bench (`python3 -m sar_analysis.sine_bench`) runs the full transient of eight samples beside the same
 parameter decks as the dc bench, then converts the same eight samples on the model, each with its input and slope at
