@@ -105,6 +105,11 @@ foreach tag 050 055 060
 end
 let offsetchange = offsetmax - offsetmin
 echo offset_change_mv = $&offsetchange
+let offsetworst = abs(offsetmax)
+if abs(offsetmin) > offsetworst
+  let offsetworst = abs(offsetmin)
+end
+echo offset_worst_mv = $&offsetworst
 
 * decision time at 1 mV beyond the offset at 0.5 V
 * The input changes sign in the middle of each reset half cycle, where the controller

@@ -3,8 +3,4 @@
 .subckt sar_comparator vdd vss clk inp inn outp outn
 xpre vdd vss clk inp inn dp dn sar_preamp
 xlat vdd vss clk dp dn outp outn sar_latch
-
-* estimated route between preamp and latch
-xwirep dp vss cparasitic c=2e-15
-xwiren dn vss cparasitic c=2e-15
 .ends

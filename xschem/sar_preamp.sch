@@ -90,27 +90,29 @@ w=6.2u
 l=6.2u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 700 -80 0 1 {name=l21 sel=true lab=outp}
-C {lab_pin.sym} 700 -20 0 1 {name=l22 sel=true lab=vss}
+C {lab_pin.sym} 700 -80 0 1 {name=l21 sel=true lab=vss}
+C {lab_pin.sym} 700 -20 0 1 {name=l22 sel=true lab=outp}
 C {sg13g2_pr/cap_cmim.sym} 850 -50 0 0 {name=C2
 model=cap_cmim
 w=6.2u
 l=6.2u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 850 -80 0 1 {name=l23 sel=true lab=outn}
-C {lab_pin.sym} 850 -20 0 1 {name=l24 sel=true lab=vss}
+C {lab_pin.sym} 850 -80 0 1 {name=l23 sel=true lab=vss}
+C {lab_pin.sym} 850 -20 0 1 {name=l24 sel=true lab=outn}
 T {Integration capacitors, about 59 fF each, 80 % of
 the node. They set the preamp noise, 0.2 to 0.25 mV
-rms, and 40 % of the comparator's energy.} 650 20 0 0 0.2 0.2 {}
+rms, and 40 % of the comparator's energy. The top
+plates are on vss, so they shield the outputs from
+routes above.} 650 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 350 0 0 {name=C3
 model=cap_cmim
 w=8u
 l=8u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 250 320 0 1 {name=l25 sel=true lab=tail}
-C {lab_pin.sym} 250 380 0 1 {name=l26 sel=true lab=vss}
+C {lab_pin.sym} 250 320 0 1 {name=l25 sel=true lab=vss}
+C {lab_pin.sym} 250 380 0 1 {name=l26 sel=true lab=tail}
 T {Tail capacitor, about 96 fF. It halves the clock
 feedthrough of M3, which took the tail 67 mV below vss
 at the end of evaluation and put 1.35 V across the pair
