@@ -14,6 +14,7 @@ SEQUENCE_TB := build/tb/sar_ctrl_sequence.vvp
 CONFIG := signoff/sar_adc.toml
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/sar_cdac.gds
+COMPARATOR_LAYOUT := build/layout/sar_preamp.gds build/layout/sar_latch.gds
 MODEL := build/model/sar_model
 MODEL_SOURCES := rtl/sar_ctrl.sv rtl/sar_clock_gate.sv model/sar_core_model.sv model/sar_model_tb.sv
 
@@ -70,11 +71,15 @@ $(MODEL): $(MODEL_SOURCES)
 	  || (tail -20 build/model/verilator.log; false)
 	cp build/model/obj/sar_model $@
 
-# draw the capacitor array; the script needs the klayout module
-layout: $(LAYOUT)
+# draw the capacitor array and the comparator; the scripts need the klayout module
+layout: $(LAYOUT) $(COMPARATOR_LAYOUT)
 
 $(LAYOUT): layout/sar_cdac.py python/sar_analysis/parts.py
 	$(PYTHON_EXE) layout/sar_cdac.py --output $@
+
+# one run of the script draws both leaves of the comparator
+$(COMPARATOR_LAYOUT) &: layout/sar_comparator.py
+	$(PYTHON_EXE) layout/sar_comparator.py --output build/layout
 
 # redraw the committed picture of the array
 layout-image: $(LAYOUT)
@@ -214,6 +219,14 @@ build/sine_corners/%.log: FORCE
 	@echo "sine-corners: $(basename $*) at $(subst .,,$(suffix $*))"
 	signoff sim $(CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 \
 	  --out build/sine_corners/$* > $@ 2>&1 || grep -q '^row .*, missed' $@ || (tail -5 $@; false)
+
+# run the core in plain mode and in standby at typical and print its power and codes, outside CI
+.PHONY: mode-power
+mode-power: all
+	@mkdir -p build
+	signoff sim $(CONFIG) mode_power --corner tt --samples 0 -j 1 --out build/mode_power > build/mode_power.log 2>&1 \
+	  || (tail -5 build/mode_power.log; false)
+	@grep -E '^(plain|standby)_[a-z_]+ *= |^code_f[0-9] = ' build/mode_power/spec/mode_power/tt/run.log
 
 # the routed controller's power from ngspice on the kit's cell netlists, beside OpenSTA's, outside CI
 .PHONY: controller-spice

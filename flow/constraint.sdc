@@ -22,12 +22,11 @@ set_output_delay -clock clk -min 0.0 $dac_outputs
 # The parts below C256 return on the falling edge of the hold cycle, from a flop on that edge, and get the same
 # 3.0 ns from it. Each path is checked against the edge that launched it: a path from a rising edge against the
 # rising-edge budget above, a path from the falling edge against the falling-edge budget here.
-set late_outputs [get_ports {dac_p[0] dac_p[1] dac_p[2] dac_p[3] dac_p[4] dac_p[5] dac_p[6] dac_p[7] dac_p[8]
-  dac_p[9] dac_p[10] dac_p[11] dac_p[12] dac_p[13] dac_p[14] dac_p[15] dac_p[16] dac_p[17] dac_p[18] dac_p[19]
-  dac_p[20] dac_p[21] dac_p[22] dac_p[23] dac_p[24] dac_p[25] dac_p[26]
-  dac_n[0] dac_n[1] dac_n[2] dac_n[3] dac_n[4] dac_n[5] dac_n[6] dac_n[7] dac_n[8]
-  dac_n[9] dac_n[10] dac_n[11] dac_n[12] dac_n[13] dac_n[14] dac_n[15] dac_n[16] dac_n[17] dac_n[18] dac_n[19]
-  dac_n[20] dac_n[21] dac_n[22] dac_n[23] dac_n[24] dac_n[25] dac_n[26]}]
+set late_names {}
+for {set index 0} {$index <= 26} {incr index} {
+  lappend late_names "dac_p\[$index\]" "dac_n\[$index\]"
+}
+set late_outputs [get_ports $late_names]
 set_output_delay -clock clk -clock_fall -add_delay -max [expr {31.25 - 3.0}] $late_outputs
 set_output_delay -clock clk -clock_fall -add_delay -min 0.0 $late_outputs
 set_false_path -rise_from [get_clocks clk] -through $late_outputs -fall_to [get_clocks clk]

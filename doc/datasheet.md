@@ -121,6 +121,28 @@ falling-edge flip-flop of the two-step return among them), 6.0 uW in the decisio
 10.7 uW in the decode logic, 8.0 uW in the clock tree, 3.4 uW in the three clock gates, 3.6 uW in hold repair cells
 and 1.5 uW in port buffers (`make controller-power`).
 
+## Power by mode
+
+The core's power in plain mode and in standby comes from one full transient at tt on transistors, with the extracted
+array and the other blocks on the schematic, in `signoff sim signoff/sar_adc.toml mode_power --corner tt --samples 0`
+(`make mode-power`) on the commit that brought that bench. It converts the eight inputs of the dc bench with
+crs_en low, from the same power-up state and at the same instants, and then holds en low. The plain-mode codes equal
+those of `sim dc` at tt, and no part is reversed. The standby figures are averaged from 300 to 700 ns after en
+falls, by which time the vdd power changes by less than 0.01 uW in 100 ns. The CRS row is `sim dc` at tt on the same
+tree, which gives the core figures of Power by block again.
+
+| mode | core from vdd (uW) | core from vref (uW) | run |
+|---|---|---|---|
+| CRS (crs_en high), eight DC inputs | 14.1 | 6.7 | sim dc |
+| plain (crs_en low), the same eight inputs | 14.3 | 9.2 | sim mode_power |
+| standby (en low) | 5.1 | 0.0003 | sim mode_power |
+
+In plain mode the reference draws 37 % more than with CRS. In standby nearly all of the vdd power flows through the
+bias chains of the two switches, and the drivers draw only leakage from vref. smp and cmp_clk stay low, no dac
+control moves, and each top plate holds within 0.17 mV. The controller's three clock gates stay closed in standby,
+so its decision and code registers are not clocked, but the step counter and the three control flip-flops still see
+every clock edge and hold their state. The controller's standby power has not been measured.
+
 ## Curves
 
 The transfer and linearity plots come from the real-number model, with the parameters that `sim model` measured at
