@@ -81,9 +81,10 @@ $(LAYOUT): layout/sar_cdac.py python/sar_analysis/parts.py
 $(COMPARATOR_LAYOUT) &: layout/sar_comparator.py
 	$(PYTHON_EXE) layout/sar_comparator.py --output build/layout
 
-# redraw the committed picture of the array
-layout-image: $(LAYOUT)
+# redraw the committed pictures of the array and the comparator
+layout-image: $(LAYOUT) $(COMPARATOR_LAYOUT)
 	python3 tools/plot_layout.py $(LAYOUT) doc/img/sar_cdac_layout.png
+	python3 tools/plot_comparator.py $(COMPARATOR_LAYOUT) doc/img/sar_comparator_layout.png
 
 # convert every mid-code input of the controller against an ideal array in Icarus
 check-sequence: $(SEQUENCE_TB)

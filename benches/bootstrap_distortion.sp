@@ -30,9 +30,9 @@ Rinn vinn_source vinn {rsource}
 xdut_p vdd vss smp vinp outp sar_bootstrap
 xdut_n vdd vss smp vinn outn sar_bootstrap
 
-* load each top plate with its 2.1 pF array and parasitics
-xarray_p outp vss cap_cmim w=36.2u l=36.2u
-xarray_n outn vss cap_cmim w=36.2u l=36.2u
+* load each top plate with its 2.3 pF array (512 units of 1.7 um in one capacitor) and parasitics
+xarray_p outp vss cap_cmim w=38.5u l=38.5u
+xarray_n outn vss cap_cmim w=38.5u l=38.5u
 Cpar_p outp vss 13f
 Cpar_n outn vss 13f
 

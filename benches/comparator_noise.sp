@@ -23,8 +23,8 @@ vinp inp_s 0 pwl(0 {vcm-vd/2} 20n {vcm-vd/2} 20.5n {vcm+vd/2})
 vinn inn_s 0 pwl(0 {vcm+vd/2} 20n {vcm+vd/2} 20.5n {vcm-vd/2})
 rinp inp_s inp 200
 rinn inn_s inn 200
-xarrayp inp 0 cap_cmim w=36.2u l=36.2u
-xarrayn inn 0 cap_cmim w=36.2u l=36.2u
+xarrayp inp 0 cap_cmim w=38.5u l=38.5u
+xarrayn inn 0 cap_cmim w=38.5u l=38.5u
 
 * device under test
 xdut vdd 0 clk inp inn outp outn sar_comparator

@@ -17,8 +17,8 @@ vinp inp_s 0 pwl(0 0.55 1u 0.55) ac 1
 vinn inn_s 0 pwl(0 0.55 1u 0.55)
 rinp inp_s inp 200
 rinn inn_s inn 200
-xarrayp inp 0 cap_cmim w=36.2u l=36.2u
-xarrayn inn 0 cap_cmim w=36.2u l=36.2u
+xarrayp inp 0 cap_cmim w=38.5u l=38.5u
+xarrayn inn 0 cap_cmim w=38.5u l=38.5u
 
 * device under test
 * vprobe is an ammeter for the input capacitance, 0 V in every analysis. The comparator

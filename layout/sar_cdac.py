@@ -30,19 +30,21 @@ SMALL_GRANULES = {
 PARTNERS = {0: TERMINATING, 1: 2, 13: 20, 14: 21, 27: 35, 28: 36}
 PARTNERS.update({partner: part for part, partner in list(PARTNERS.items())})
 
-# unit geometry, from the lower left corner of its MIM, in um
-MIM = 1.6
-PITCH_X = 3.3
-PITCH_Y = 3.5
-PLATE = (-0.6, -1.06, 2.2, 2.2)
-VMIM = (0.59, 0.59, 1.01, 1.01)
-STRAP = (-0.02, 1.62)
+# Unit geometry, from the lower left corner of its MIM, in um. The unit grew from 1.6 um to 1.7 um when the drawn
+# comparator took the top node past its share of the parasitic; the gaps between plates stayed as they were.
+MIM = 1.7
+PITCH_X = MIM + 1.7
+PITCH_Y = MIM + 1.9
+PLATE = (-0.6, -1.06, MIM + 0.6, MIM + 0.6)
+VMIM = ((MIM - 0.42) / 2, (MIM - 0.42) / 2, (MIM + 0.42) / 2, (MIM + 0.42) / 2)
+STRAP = (-0.02, MIM + 0.02)
 VIA4_Y = (-1.0, -0.81)
 VIA = 0.19
 PAD = 0.4
 TRACK = 0.2
-TRACK_SPAN = 2.46
+TRACK_SPAN = MIM + 0.86
 TRACKS = 7
+GRID = 0.005
 
 # Top plate bus above the last row, and the dummy ring. The dummies stand 1 um further out than the pitch and
 # 6.5 um clear of the rows, which keeps about 6 fF of the ring's metal off the top plate.
@@ -130,7 +132,7 @@ def draw(output, parts, tracks):
     def track_x(column, index):
         count = len(tracks[column])
         pitch = TRACK_SPAN / (count - 1) if count > 1 else 0.0
-        return column * PITCH_X + MIM / 2 + (index - (count - 1) / 2) * pitch
+        return round((column * PITCH_X + MIM / 2 + (index - (count - 1) / 2) * pitch) / GRID) * GRID
 
     def bus_y(index):
         return COLLECTOR_Y - index * BUS_PITCH - BUS_WIDTH / 2

@@ -9,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"
 
 from sar_analysis.parts import UNITS as PARTS  # noqa: E402
 
-UNIT_SIZE = "1.6u"
+UNIT_SIZE = "1.7u"
 
 DEFAULT_OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "spice" / "sar_cdac.spice"
 
