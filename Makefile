@@ -19,6 +19,7 @@ MODEL := build/model/sar_model
 MODEL_SOURCES := rtl/sar_ctrl.sv rtl/sar_clock_gate.sv model/sar_core_model.sv model/sar_model_tb.sv
 
 .PHONY: all netlists cosim model layout layout-image check-sequence sim test pytest signoff signoff-adc signoff-cdac \
+  signoff-comparator \
   crossings clean
 
 all: netlists cosim layout model logic flow
@@ -119,13 +120,16 @@ sim: all
 pytest:
 	python3 -m pytest -q tests
 
-signoff: signoff-adc signoff-cdac
+signoff: signoff-adc signoff-cdac signoff-comparator
 
 signoff-adc: all
 	signoff run $(CONFIG)
 
 signoff-cdac: all
 	signoff run signoff/sar_cdac.toml
+
+signoff-comparator: all
+	signoff run signoff/sar_comparator.toml
 
 # run the shortest bench of each block and the dc bench at the crossings of the ranges, outside CI
 # The comparator benches run at ss, 1.08 V and 85 C as well, where its decision takes longest.
@@ -169,7 +173,8 @@ controller-power: $(FLOW_ODB)
 # of the time, and the others fit beside it on 8 cores.
 test:
 	$(MAKE) --no-print-directory -j 4 all
-	$(MAKE) --no-print-directory -j 5 --output-sync=target check-sequence pytest signoff-adc signoff-cdac
+	$(MAKE) --no-print-directory -j 6 --output-sync=target check-sequence pytest signoff-adc signoff-cdac \
+	  signoff-comparator
 	@echo "Pending rows:"
 	@cat signoff/pending
 

@@ -11,7 +11,8 @@ the plan. S1 and S2 come from a second review of the plan and the specification,
 come from a review of the first landing, read from its netlists, waveforms and CI run, with added runs of the
 comparator and of the crossings. H1 to H3 come from a review of the split-capacitor switching that replaced the
 first landing's monotonic scheme. V1 to V8 come from a review of the corner, array and model landings, with
-added runs of the controller's synthesis and power. The tracking_stress figures of V3 come from the schematic with
+added runs of the controller's synthesis and power. W1 to W5 come from a review of the plan for drawing every
+analog leaf and for the interleaved pair, and W5's figures come from the extracted array and comparator. The tracking_stress figures of V3 come from the schematic with
 the extracted array, and the controller's from its routed netlist.
 
 .. list-table::
@@ -294,6 +295,52 @@ the extracted array, and the controller's from its routed netlist.
      - ``make crossings`` at ss_hot: decision time 5.37 ns at 1 mV beyond the offset (budget 8 ns), noise 267 uV
        rms, an estimate from .noise (limit 450 uV).
 
+   * - W1
+     - In the interleaved pair, B runs eight cycles behind A, so the falling edge on which A returns its parts below
+       C256 starts B's third evaluation. Up to 127 units returning dip vref by about 10 mV through its 5 ohm, and a
+       quarter to three quarters of that reaches B's comparator as a difference, 0.2 to 1 LSB near the third
+       decision's thresholds.
+     - major
+     - No driver of one channel moves during the other's evaluation half: the second return step moves into the
+       clock-high half of the hold cycle, a few nanoseconds after the first, in the single converter too.
+     - Not built yet. The pair on transistors at tt will convert inputs at the third decision's thresholds on one
+       channel while the other converts near full scale, each code against the channel alone.
+   * - W2
+     - Calibrating the pair's offset on a zero input: the converter's own noise does not dither the quantiser, so the
+       mean code of each channel is biased by up to 0.29 LSB and the difference between channels by up to 0.57 LSB,
+       against the 0.36 LSB that a -66 dBFS tone at fs/2 allows.
+     - blocking
+     - The calibration averages an input that spans several LSB alike for both channels, with the count sized on the
+       model over 200 seed pairs to leave at most 0.25 LSB.
+     - Not built yet. The pair's model will give the offset difference left over 200 seed pairs and the tone at fs/2
+       after calibration.
+   * - W3
+     - B's corrected code, 4 code_B - D with D up to 48 quarter LSB either way, wraps in 12 bits, so a saturated
+       pixel reads the opposite end of the scale on every other sample.
+     - major
+     - The corrected code saturates to A's range, 0 to 4092.
+     - Not built yet. The pair's logic bench will convert codes 0 and 1023 with the largest correction of each sign.
+   * - W4
+     - A standby or reset that reaches both controllers of the pair releases them on the same edge, so both channels
+       track together, and raising cal in mid-frame puts samples of the signal into the mean.
+     - major
+     - One frame counter releases B at A's cycle 7 after every reset or standby, and the calibration counts only
+       conversions sampled at least one frame after cal is seen high and loads its result at a frame boundary.
+     - Not built yet. The pair's logic bench will check the spacing of smp_a and smp_b after standby and reset of
+       random length and phase, with cal raised in mid-frame at full scale.
+   * - W5
+     - The top node was already over its 1.5 % budget with the extracted array and the schematic comparator
+       (1.59 % of Ctot at ff_hot in dac_step, a gain error of 1.69 % against 2 %), so the drawn comparator and switch
+       could add no more than about 3 fF between them.
+     - major
+     - The drawn comparator's gate tracks span the fingers only and stand 1 um apart. It still adds 3.5 fF to each
+       top node (12.5 fF in reset against 9.0 fF on the schematic), and with 1.6 um units dac_step gave 1.75 % at
+       ff_hot and the dc bench a gain error of 1.84 %, so the array's unit grew to 1.7 um as the plan allows.
+     - dac_step with the extracted array and comparator and 1.7 um units: 1.49 % at tt, 1.38 % at ss_cold, 1.59 % at
+       ff_hot. The dc bench's gain error: 1.41 % at tt and ss_cold, 1.71 % at ff_hot. Both are ``signoff sim
+       signoff/sar_adc.toml BENCH --corner CORNER --samples 0`` on the commit that grew the unit
+       (``doc/notes/comparator_layout.md``).
+
 Planted faults
 --------------
 
@@ -308,8 +355,14 @@ test bug.
      - slip
      - caught by
    * - ``preamp_short_tail``
-     - The preamp's tail device is left at the minimum length, 0.13 um instead of 0.5 um.
-     - The comparator_noise row at ss_cold, in ``signoff run signoff/sar_adc.toml``.
+     - The preamp's tail device is left at the minimum length, 0.13 um instead of 0.5 um, in the schematic and the
+       layout script alike, so the drawn preamp still matches its schematic.
+     - The comparator_noise row on the extracted preamp, in ``signoff run signoff/sar_adc.toml``.
+   * - ``preamp_long_output_route``
+     - The comparator's layout script takes outp to the latch round the outside of the cell, about 50 um of Metal3
+       more than outn.
+     - The comparator_systematic_offset row (2.2 to 3.9 mV over the three corners against 0.5 mV), in ``signoff run
+       signoff/sar_comparator.toml``.
    * - ``cdac_unit_on_neighbour``
      - The layout script lands the bottom-plate via of one C256a.7 unit on the track of its neighbour above, C256b.7,
        so the parts are drawn with 63 and 65 units.

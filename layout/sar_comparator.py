@@ -198,9 +198,10 @@ def preamp(layout):
     clock_riser = 7.3
     width = 8.8
 
-    # Tracks over each row, from its bottom. The tails lie outermost and screen the outputs from the clock bars,
-    # and each output has one track next to the channel, beside its own device's gate track.
-    tracks = ({"outn": 0.19, "outp": 0.6, "tail": 1.01}, {"tail": 0.19, "outn": 0.6, "outp": 1.01})
+    # Tracks over each row, from its bottom, with the tail between the outputs to keep their coupling low. Each
+    # output has one track next to the channel, beside its own device's gate track, and one at the row's far side
+    # under a vss shield.
+    tracks = ({"outn": 0.19, "tail": 0.6, "outp": 1.01}, {"outn": 0.19, "tail": 0.6, "outp": 1.01})
     # The gate tracks stand well apart in the channel and span only the fingers, because whatever couples to
     # them adds to the array's top node.
     gate_track = {"inp": row1_y - CHANNEL / 2 + 0.5, "inn": row1_y - CHANNEL / 2 - 0.5}
@@ -252,12 +253,19 @@ def preamp(layout):
     for net, y in gate_track.items():
         box("metal2", -gate_span, y - WIRE / 2, gate_span, y + WIRE / 2)
 
+    # Shield the outer output tracks with vss beyond each row, tied to the dummies' bars, because the clock bars
+    # above and below the pair stand at unequal distances from them.
+    for y in (row1_y + 1.2 + POLY_CONT_GAP + CONT / 2, row2_y - POLY_CONT_GAP - CONT / 2):
+        box("metal2", -riser - 0.2, y - WIRE / 2, riser + 0.2, y + WIRE / 2)
+        for x in (-2.5 * PAIR_PITCH, 2.5 * PAIR_PITCH):
+            via(x, y, "metal1", "metal2", pads=False)
+
     # output risers, outp left and outn right, and the tail on the axis
     top_edge = cap_y + cap_size + 0.6
     for net, x in (("outp", -riser), ("outn", riser)):
         for y, track in zip((row1_y, row2_y), tracks):
             via(x, y + track[net], "metal2", "metal3", pads=False)
-        box("metal3", x - WIRE / 2, row2_y + 0.41, x + WIRE / 2, top_edge)
+        box("metal3", x - WIRE / 2, row2_y, x + WIRE / 2, top_edge)
     for y, track in zip((row1_y, row2_y), tracks):
         via(0, y + track["tail"], "metal2", "metal3", pads=False)
 

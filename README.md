@@ -1,14 +1,12 @@
 # dibber-sar
 
 dibber-sar is a 10-bit, 2 MS/s differential SAR ADC for IHP SG13G2, built for the multiplexed readout of a sensor
-and imaging chip. It samples on the top plates of two split-capacitor cap_cmim arrays through bootstrapped switches
-and resolves one bit per cycle of a 32 MHz clock with a dynamic comparator. Every capacitor above the unit is split
-into a half that starts at the 1.0 V reference and a half that starts at ground, and each step moves one half on each
-side in opposite directions, so the comparator's common mode stays at the input common mode through the conversion.
-After the first decision the controller moves back parts that an earlier step already switched (correlated reversed
-switching, CRS), so that their mismatch errors cancel and the 1.6 um unit is set by kT/C, comparator noise and the
+and imaging chip. It samples on the top plates of two split-capacitor cap_cmim arrays through bootstrapped switches,
+resolves one bit per cycle of a 32 MHz clock with a dynamic comparator, and moves back parts that an earlier step
+switched (correlated reversed switching, CRS), so that the 1.7 um unit is set by kT/C, comparator noise and the
 top-node parasitic rather than by matching. The analog blocks use 1.2 V sg13_lv devices, and the controller is
-synthesisable SystemVerilog for sg13g2_stdcell.
+synthesisable SystemVerilog for sg13g2_stdcell. The capacitor array and the comparator are drawn, and every full
+transient simulates their extracted netlists.
 
 ```
  vinp --[sar_bootstrap]--+-- top_p -----------------+
@@ -20,68 +18,85 @@ synthesisable SystemVerilog for sg13g2_stdcell.
                                                                                             code[9:0], valid out
 ```
 
-The capacitor array is drawn by one script, common-centroid inside a ring of dummies, and every full transient
-simulates its extracted netlist. The other analog blocks are transistors on the schematic with estimated wire loads,
-and the controller runs inside ngspice through d_cosim. A real-number SystemVerilog model of the core, whose every
-parameter is measured on the transistors at the same corner and seed, judges the records that are too long for the
-transistors: linearity over 200 mismatch draws and the spectrum near Nyquist. The converter meets every row that is
-built at tt, ss_cold and ff_hot and on the fixed-seed mismatch draws. The controller decodes the 86 dac controls
-from its decision register and step counter, gates the clocks of its decision and code registers, and is routed
-through the kit's stock OpenROAD flow. Everything not met or not built yet is listed in `signoff/pending`.
-
 ## Results
 
-`doc/datasheet.md` holds the key parameters, pins, timing, modes, power by block and the main curves. The table
-below gives each row of the specification and the other figures that the design was judged on.
+Each row of the specification, at tt, ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C) on the nominal
+draw. Transistor figures come from the extracted array and comparator with the switches and drivers on the
+schematic, and model figures from the real-number model with its parameters measured in the same run. Every figure
+comes from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER --samples 0` on the tree of the commit that drew
+the comparator and grew the unit to 1.7 um. The noise comes from the model bench's run of the noise deck at each
+corner.
 
-The figures of the dc, sine, zero and dac_step benches come from the extracted array with the other blocks on the
-schematic, and the array's own figures from the extracted array alone. The comparator and bootstrap_distortion figures
-come from the schematic with estimated wire loads, and bootstrap_stress, reset_stress and tracking_stress run in the
-converter with the extracted array. The model rows come from the real-number model with its parameters measured in
-the same run on the extracted array and the schematic. Unless a row names another run, a figure comes from
-`signoff sim signoff/sar_adc.toml BENCH --corner CORNER --samples 0` on the nominal mismatch draw, run on the tree of
-the commit that brought the tracked-sine switch error and the datasheet. The figures on the fixed-seed mismatch draws
-are printed by each CI run and are not copied here. The array's figures come from `signoff run
-signoff/sar_cdac.toml`, the comparator offset sigma from a 30-seed run, the zero, dac_step and comparator input
-capacitance figures from runs on earlier commits whose blocks have not changed since, and the logic, flow and
-controller power figures from the whole `.ci/run` on a clean clone of the commit that brought the decoded controller.
+| figure | tt | ss_cold | ff_hot | limit | bench |
+|---|---|---|---|---|---|
+| conversions of eight DC inputs | 8 | 8 | 8 | at least 8 | dc |
+| comparator noise, an estimate from .noise (uV rms) | 217 | 188 | 276 | at most 450 | comparator_noise |
+| eight DC inputs from their best-fit line (LSB) | 0.40 | 0.40 | 0.40 | at most 2 | dc |
+| gain error, untrimmed (%) | 1.41 | 1.41 | 1.71 | within 2 | dc |
+| offset, untrimmed (LSB) | 0 | 0 | 0 | within 6 | dc |
+| eight samples of a 0.95 MHz sine from their best-fit codes (LSB) | 0.44 | | | at most 1.5 at tt | sine |
+| model mismatch draws within 0.6 LSB DNL and 0.8 LSB INL, of 200 | 200 | 200 | 200 | at least 196 | model |
+| model SNDR, 0.96 V peak at 995.6 kHz (dB) | 60.80 | 60.82 | 60.06 | at least 57, stretch 59 | model |
+| model INL sigma, CRS over plain switching | 0.63 | 0.68 | 0.79 | stretch at most 0.5 | model |
+| total power with reference and controller (uW) | 73.9 | | | at most 120 at tt | dc |
+| model against transistor codes, eight DC inputs (LSB rms) | 0 | 0.61 | 0.94 | at most 1 | dc |
+
+The controller's bench around the model and its Icarus reset test find no failure, and its routed netlist has no
+violation and 0.242 ns of setup and 0.104 ns of hold slack with a 5 % derate. `signoff/sar_adc.toml`,
+`signoff/sar_cdac.toml` and `signoff/sar_comparator.toml` end SIGNOFF PASS in CI. Rows still open beyond the
+specification are listed in `signoff/pending`.
+
+## Getting started
+
+With ngspice, Verilator, Icarus, xschem, KLayout, Yosys, OpenROAD, `signoff` and the IHP SG13G2 PDK installed, set
+the two paths and run everything that CI runs:
+
+```
+export PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow
+make test
+```
+
+`bash .ci/run` does the same on a fresh machine, and installs the packages that it needs first.
+
+## Further results
+
+`doc/datasheet.md` holds the key parameters, pins, timing, modes, power by block and by mode and the main curves.
+The table below adds the figures that the design was judged on beyond the specification's rows. Unless a row names
+another run, a figure comes from the same runs as the table above. The fixed-seed mismatch draws are printed by
+each CI run and are not copied here.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| conversions of the eight DC inputs, first after power-up and reset included | 8 at tt, ss_cold and ff_hot | at least 8 | dc |
-| comparator input-referred noise, an estimate from .noise, worst of 0.5, 0.55 and 0.6 V | 224 uV rms at tt, 196 at ss_cold, 280 at ff_hot, 267 at ss, 1.08 V, 85 C | at most 450 | comparator_noise, `make crossings` |
-| largest distance from the best-fit line, eight DC inputs | 0.40 LSB at tt and ss_cold, 0.58 at ff_hot | at most 2 | dc |
-| gain error, untrimmed | 1.41 % at tt and ss_cold, 1.69 % at ff_hot | within 2 % | dc |
-| offset, untrimmed | 0 LSB at the three corners | within 6 LSB | dc |
-| sine error, eight samples at 0.95 MHz, 0.96 V peak differential | 0.51 LSB at tt; 1.64 at ss_cold (first conversion after power-up, see `doc/notes/sine_corners.md`) and 0.61 at ff_hot | at most 1.5 at tt | sine, `make sine-corners` |
-| the model on the sine's eight samples, parameters from the same run | 0.51 LSB at tt, 0.37 at ss_cold, 0.61 at ff_hot; codes equal to the transistors' at tt and ff_hot | | sine, `make sine-corners` |
-| top-plate common mode at the 80 decisions of the dc run | spread 2.20 mV at tt, 2.19 at ss_cold, 2.20 at ff_hot | | dc |
+| comparator noise at ss, 1.08 V, 85 C, an estimate from .noise | 258 uV rms | at most 450 | `signoff sim sweeps/crossings.toml comparator_noise --corner ss_hot` |
+| sine error at ss_cold and ff_hot, eight samples at 0.95 MHz, 0.96 V peak | 1.64 LSB at ss_cold (first conversion after power-up, see `doc/notes/sine_corners.md`), 0.61 at ff_hot, on the 1.6 um array and the schematic comparator | at most 1.5 at tt | `make sine-corners` on the commit that brought the tracked-sine switch error |
+| the model on the sine's eight samples, parameters from the same run | 0.39 LSB from the best-fit codes at tt, 0.71 LSB rms from the transistors' codes | | sine |
+| top-plate common mode at the 80 decisions of the dc run | spread 2.18 mV at each corner | | dc |
 | CRS reversals in the eight conversions | 76 at each corner | | dc |
-| total power, core from the transient and the routed controller from OpenSTA as shipped | 72.6 uW at tt: 14.1 uW from vdd, 6.7 uW from vref, 51.8 uW controller | at most 120 | dc, tt |
-| model against transistor codes, eight DC inputs, parameters from the same run | 0 LSB rms at tt, 0.5 at ss_cold, 0.61 at ff_hot | at most 1 | dc |
-| model mismatch draws within 0.6 LSB DNL and 0.8 LSB INL, best fit, of 200 | 200 at tt, 200 at ss_cold, 198 at ff_hot | at least 196 | model |
-| model SNDR, 0.96 V peak at 995.6 kHz, worst of three start phases | 60.68 dB at tt, 60.85 at ss_cold, 60.11 at ff_hot | at least 57, stretch 59 | model |
-| model INL sigma with CRS over plain switching, same 200 draws | 0.76 at tt, 0.73 at ss_cold, 0.84 at ff_hot (stretch unmet) | stretch at most 0.5 | model |
-| switch's sampled-error lag at 0.55 V, from the tracked sine | 2.60 ns at tt, 4.48 at ss_cold, 2.10 at ff_hot; fit residual 45 to 87 uV rms | | model |
-| code at 0 V differential input | 512 | 511 or 512 | zero, tt |
-| top-node parasitic (extracted array, switch, comparator and estimated route) | 1.49 % of Ctot at tt, 1.38 % at ss_cold, 1.59 % at ff_hot (over budget) | budget 1.5 % at cap_bcs | dac_step |
-| largest DNL of the switching sequence with the weights of the extracted array | 0.093 LSB at tt, 0.087 at ss_cold, 0.104 at ff_hot | at most 0.6 | cdac (`signoff run signoff/sar_cdac.toml`) |
-| array area, dummy ring and buses included | 12,628 um² (115.8 by 109.1 um) | | sar_cdac.area_um2 |
-| array wiring capacitance | 1,678 fF in all, 21.3 fF from the top plate to vss | | sar_cdac.wiring_fF |
-| comparator offset sigma, 30 fixed seeds | 3.31, 3.36 and 3.42 mV at 0.5, 0.55 and 0.6 V; change over common mode at most 0.53 mV | 3.5 mV; 2 mV | comparator_offset, tt, samples 30 |
-| comparator decision time at 1 mV beyond its offset, 0.5 V | 3.75 ns at tt, 4.79 ns at ss_cold, 5.37 ns at ss, 1.08 V, 85 C | at most 8 ns | comparator_offset, `make crossings` |
-| comparator input capacitance in reset, power | 9.0 fF, 9.6 uW at tt | about 10 fF, about 10 uW | comparator_offset, tt |
-| bootstrap device pairs, inputs within 0.05 to 1.05 V, power-up, sine from 200 and 0 ohm, reset in mid-conversion | every pair within vdd, nearest 8.6 mV below at ff_hot and 44 mV below at ss, 1.32 V, -20 C | at most vdd | bootstrap_stress |
-| bootstrap device pairs, one input at a rail through 200 ohm | Mbottom_in drain to source 1.346 V at ff_hot and 1.357 V at ss, 1.32 V, -20 C; the switch 1.329 and 1.351 V with the two-step return (1.443 and 1.564 V before); missed, three attempts each on the return and the turn-on | at most vdd | bootstrap_stress, bootstrap notes |
-| bootstrap tracking time constant in the first frame after power-up, power of both switches | 2.66 ns and 8.0 uW at ff_hot, 9.50 ns at ss_cold | at most 10 ns; about 8 uW at tt | bootstrap_stress |
-| bootstrap third harmonic, full scale at 0.95 MHz | -73.9 dBFS at tt, -75.7 at ss_cold, -72.3 at ff_hot | at most -70 dBFS | bootstrap_distortion, `make sine-corners` |
-| comparator input pair across a reset in mid-conversion and over the tracking edge after a full-scale conversion | 1.300 V gate to drain and 1.337 V drain to source (missed) at ff_hot; 1.299 V and 1.342 V at ss, 1.32 V, -20 C; with an input at a rail, 1.350 V gate to drain at ff_hot and 1.349 V at ss, 1.32 V, -20 C in scratch runs (missed, three attempts) | at most vdd | reset_stress, tracking_stress, comparator notes |
+| total power at tt, core from the transient and the routed controller from OpenSTA as shipped | 73.9 uW: 15.1 uW from vdd, 7.0 uW from vref, 51.8 uW controller | at most 120 | dc |
+| model mismatch draws: worst DNL and INL of 200, best fit | 0.40 and 0.28 LSB at tt, 0.40 and 0.43 at ss_cold, 0.40 and 0.34 at ff_hot | 0.6 and 0.8 | model |
+| switch's sampled-error lag at 0.55 V, from the tracked sine | 2.95 ns at tt, 5.07 at ss_cold, 2.37 at ff_hot; fit residual 44 to 89 uV rms | | model |
+| code at 0 V differential input | 511 | 511 or 512 | zero, tt |
+| top-node parasitic (extracted array and comparator, schematic switch, estimated route) | 1.49 % of Ctot at tt, 1.38 % at ss_cold, 1.59 % at ff_hot | budget 1.5 % at cap_bcs | dac_step |
+| largest DNL of the switching sequence with the weights of the extracted array | 0.086 LSB at tt, 0.079 at ss_cold, 0.094 at ff_hot | at most 0.6 | cdac (`signoff run signoff/sar_cdac.toml`) |
+| array area, dummy ring and buses included | 13,213 um² (119.2 by 110.9 um) | | sar_cdac.area_um2 |
+| array wiring capacitance | 1,667 fF in all, 22.0 fF from the top plate to vss | | sar_cdac.wiring_fF |
+| comparator systematic offset, extracted, worst of 0.5, 0.55 and 0.6 V | 0.012 mV at tt and ss_cold, 0.004 mV at ff_hot | at most 0.5 mV | comparator_offset (`signoff run signoff/sar_comparator.toml`) |
+| comparator offset sigma, extracted, 30 fixed seeds | 3.42, 3.47 and 3.53 mV at 0.5, 0.55 and 0.6 V (over budget at 0.6 V, listed in `signoff/pending`); change over common mode at most 0.42 mV; largest offset 7.34 mV | 3.5 mV; 2 mV | `signoff sim signoff/sar_comparator.toml comparator_offset --corner tt --samples 30` |
+| comparator decision time at 1 mV beyond its offset, 0.5 V, extracted | 4.24 ns at tt, 5.51 ns at ss_cold, 6.14 ns at ss, 1.08 V, 85 C | at most 8 ns | comparator_offset, `signoff sim sweeps/crossings.toml comparator_offset --corner ss_hot` |
+| comparator input capacitance in reset, power, extracted | 12.5 fF, 10.7 uW at tt | about 10 fF, about 10 uW | comparator_offset, tt |
+| comparator area, preamp and latch | 570 and 161 um² | | `signoff run signoff/sar_comparator.toml` |
+| bootstrap device pairs, inputs within 0.05 to 1.05 V, power-up, sine from 200 and 0 ohm, reset in mid-conversion | every pair within vdd | at most vdd | bootstrap_stress, ff_hot and ss, 1.32 V, -20 C |
+| bootstrap device pairs, one input at a rail through 200 ohm | Mbottom_in drain to source 1.346 V at ff_hot and 1.356 V at ss, 1.32 V, -20 C; the switch 1.328 and 1.349 V; missed, three attempts each on the return and the turn-on | at most vdd | bootstrap_stress, bootstrap notes |
+| bootstrap tracking time constant in the first frame after power-up, power of both switches | 2.95 ns and 8.0 uW at ff_hot, 10.64 ns at ss_cold (over budget, listed in `signoff/pending`) | at most 10 ns; about 8 uW at tt | bootstrap_stress |
+| bootstrap third harmonic, full scale at 0.95 MHz | -74.1 dBFS at tt; -75.7 at ss_cold and -72.3 at ff_hot on the 1.6 um array | at most -70 dBFS | bootstrap_distortion, `make sine-corners` |
+| comparator input pair across a reset in mid-conversion and over the tracking edge after a full-scale conversion, extracted | 1.294 V gate to drain and 1.231 V drain to source at ff_hot; 1.298 V and 1.268 V at ss, 1.32 V, -20 C | at most vdd | reset_stress, tracking_stress |
+| comparator input pair with one input at a rail through 200 ohm, extracted | 1.344 V gate to drain at ff_hot and 1.348 V at ss, 1.32 V, -20 C (missed, three attempts on the schematic); drain to source 1.234 and 1.271 V | at most vdd | a scratch copy of bootstrap_stress that also reads the input pair (`doc/notes/comparator_layout.md`) |
 | controller power at tt, routed, eight dc frames | 51.8 uW from OpenSTA with the Liberty as shipped, 40.9 uW from its state-conditioned groups alone, 38.6 uW on the kit's transistors in ngspice | budget 60 uW | `make controller-power`, `make controller-spice` |
 | controller bench around the model, both modes, ramp, random inputs, 96 standby and 96 reset holds | 0 failures in 57,465 codes | 0 | logic |
 | unknown outputs after reset in Icarus, 664 check instants | 0 | 0 | logic |
 | routed controller: violations, setup and hold slack with a 5 % derate | 0; 0.242 ns at the slow corner; 0.104 ns at the fast corner | 0; at least 0; at least 0 | flow |
-| CPU time of the full transient of the dc bench | 292 s at tt, 245 s at ss_cold, 242 s at ff_hot, with up to three benches running at once | at most 20 minutes at ss_cold | dc |
-| CPU time of the model bench | 344 s at tt, 434 s at ss_cold, 274 s at ff_hot, with up to three benches running at once | | model |
+| CPU time of the full transient of the dc bench | 357 s at tt, 372 s at ss_cold, 372 s at ff_hot, with six benches running at once | at most 20 minutes at ss_cold | dc |
+| CPU time of the model bench | 215 s at tt, 228 s at ss_cold, 311 s at ff_hot, with six benches running at once | | model |
 
 The rows marked missed and every part not built yet are listed in `signoff/pending` with their reasons.
 `doc/conversion_read.md` reads two conversions step by step, and `doc/notes/crossings.md` holds the runs at the
@@ -94,14 +109,14 @@ crossings of the ranges.
 | sar_bootstrap | `xschem/sar_bootstrap.sch` | vdd vss smp vin vout |
 | sar_cdac | `spice/sar_cdac.spice` (written by `tools/gen_cdac.py`), drawn by `layout/sar_cdac.py` | top bot0..bot42 vss |
 | sar_driver | `xschem/sar_driver.sch` and `.sym`, sized by `wp` and `wn` | vref vss in out |
-| sar_preamp | `xschem/sar_preamp.sch` | vdd vss clk inp inn outp outn |
-| sar_latch | `xschem/sar_latch.sch` | vdd vss clk inp inn q qb |
+| sar_preamp | `xschem/sar_preamp.sch`, drawn by `layout/sar_comparator.py` | vdd vss clk inp inn outp outn |
+| sar_latch | `xschem/sar_latch.sch`, drawn by `layout/sar_comparator.py` | vdd vss clk inp inn q qb |
 | sar_comparator | `spice/sar_comparator.spice` | vdd vss clk inp inn outp outn |
 | sar_dac | `spice/sar_dac.spice` | vdd vss vref top ctl0..ctl42 |
 | sar_adc | `spice/sar_adc.spice` | vdd vss vref vinp vinn smp cmp_clk dac_p0..42 dac_n0..42 cmp_p cmp_n |
 | sar_ctrl | `rtl/sar_ctrl.sv`, clock gate `rtl/sar_clock_gate.sv` (sg13g2_lgcp_1 in the flow) | clk rst_n en crs_en cmp_p cmp_n, smp cmp_clk dac_p[42:0] dac_n[42:0] code[9:0] valid |
 
-Each side of the array has 512 units of 1.6 um, every unit its own cap_cmim instance. C2 to C256 are split into an
+Each side of the array has 512 units of 1.7 um, every unit its own cap_cmim instance. C2 to C256 are split into an
 a-half, at vref while sampling, and a b-half, at vss. The halves of C128 and C256 are split again into binary parts,
 so that a later step can move part of them back. C1 and the terminating unit sit at vss while sampling, and the
 terminating unit never moves.
@@ -195,16 +210,22 @@ plots matplotlib), and `signoff`, the sign-off tool that this project needs.
 | `make logic` | builds the self-checking controller bench around the model (Verilator) and the reset test (Icarus) that the logic bench runs |
 | `make flow` | routes the controller through the kit's stock OpenROAD flow into `build/flow` (`flow/run_flow.sh`) |
 | `make controller-power` | simulates eight frames of the routed controller in Icarus and prints its power at typical by group, in both readings of the Liberty |
-| `make layout` | draws the capacitor array into `build/layout/sar_cdac.gds` (needs Python with the klayout module, `PYTHON_EXE`) |
-| `make test` | builds the same, runs the sequence check and the Python tests, then `signoff run` on `signoff/sar_adc.toml` and `signoff/sar_cdac.toml`, and prints the pending list |
+| `make layout` | draws the capacitor array into `build/layout/sar_cdac.gds` and the comparator's two leaves into `build/layout/sar_preamp.gds` and `sar_latch.gds` (needs Python with the klayout module, `PYTHON_EXE`) |
+| `make test` | builds the same, runs the sequence check and the Python tests, then `signoff run` on `signoff/sar_adc.toml`, `signoff/sar_cdac.toml` and `signoff/sar_comparator.toml`, and prints the pending list |
 | `make crossings` | runs the shortest bench of each block and the dc bench at the crossings of the ranges, and the comparator benches at ss, 1.08 V, 85 C, outside CI |
 | `make sine-corners` | runs the sine bench and bootstrap_distortion at ss_cold and ff_hot, outside CI |
 | `make controller-spice` | runs the routed controller on the kit's cell netlists in ngspice for eight frames at tt and prints its power beside OpenSTA's two readings, outside CI (about an hour) |
 | `make plots` | runs the model, comparator_noise and dc benches under `build/plots` and draws the datasheet's plots into `doc/img`, outside CI |
+| `make mode-power` | runs the core in plain mode and in standby at tt and prints its power and codes, outside CI |
+| `make layout-image` | draws the pictures of the array and the comparator into `doc/img` |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run
 ends SIGNOFF OPEN at best. `signoff/sar_cdac.toml` holds the drawn array's DRC, LVS, extraction and its own row, the
 largest DNL of the switching sequence with the extracted weights at tt, ss_cold and ff_hot, and ends SIGNOFF PASS.
+`signoff/sar_comparator.toml` holds the drawn comparator's DRC, LVS and extraction and its own rows, its systematic
+offset on the nominal draw (at most 0.5 mV) and its noise estimate (at most 450 uV rms) at the same corners, with
+the planted layout fault that gives outp a longer route. The converter's configuration simulates the extracted
+array and comparator in every bench, the comparator_noise row included.
 
 ## Documents
 
@@ -212,7 +233,7 @@ largest DNL of the switching sequence with the extracted weights at tt, ss_cold 
 - `doc/design_review.rst` holds the findings of the design review with the test or run that covers each.
 - `doc/conversion_read.md` reads two conversions of the dc bench step by step.
 - `doc/notes/` holds a short note on each design failure met on the way, with its cause and fix, the drawn array
-  (`doc/notes/cdac_layout.md`), the real-number model and its parameters (`doc/notes/model.md`), the runs at the
+  (`doc/notes/cdac_layout.md`), the drawn comparator (`doc/notes/comparator_layout.md`), the real-number model and its parameters (`doc/notes/model.md`), the runs at the
   crossings of the ranges (`doc/notes/crossings.md`) and the sine at the slow and fast corners
   (`doc/notes/sine_corners.md`).
 - `doc/img/` holds the datasheet's plots, each drawn by a make target from a run (`make plots`, `make

@@ -11,11 +11,11 @@ synthesisable SystemVerilog on sg13g2_stdcell. Gain and offset are untrimmed.
 
 Typical figures are at tt, 1.2 V, 27 C. Minimum and maximum are over the sign-off corners tt, ss_cold (ss, 1.08 V,
 -20 C, slow passives) and ff_hot (ff, 1.32 V, 85 C, fast passives) unless the row says otherwise. The source column
-says whether a figure comes from the real-number model, the schematic (analog blocks on the schematic with estimated
-wire loads) or the extracted layout (the capacitor array extracted, the other blocks on the schematic), and the run
-column names the run. Runs named `sim` are `signoff sim signoff/sar_adc.toml BENCH --corner CORNER --samples 0` on
-the nominal mismatch draw, made on the tree of the commit that brought this datasheet. The model rows cover 200
-model mismatch draws in each run.
+says whether a figure comes from the real-number model, the extracted layout (the capacitor array and the
+comparator extracted, the switches and drivers on the schematic with estimated wire loads) or the schematic, and the
+run column names the run. Runs named `sim` are `signoff sim signoff/sar_adc.toml BENCH --corner CORNER --samples 0`
+on the nominal mismatch draw, made on the tree of the commit that drew the comparator and grew the unit to 1.7 um.
+The model rows cover 200 model mismatch draws in each run.
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
@@ -28,30 +28,33 @@ model mismatch draws in each run.
 | LSB | | 1.953 | | mV | design | |
 | input common mode | 0.5 | 0.55 | 0.6 | V | design, offset measured at these three | model bench |
 | input range of each side for device voltages within vdd | 0.05 | | 1.05 | V | extracted layout | bootstrap_stress, ff_hot and ss 1.32 V -20 C |
-| sampling capacitance of each side (512 units) | | 2.29 | | pF | extracted layout | cdac deck in the model bench, tt |
-| gain error, untrimmed | 1.41 | 1.41 | 1.69 | % | extracted layout | sim dc |
+| sampling capacitance of each side (512 units of 1.7 um) | | 2.36 | | pF | schematic units with the kit's mismatch draws | unit draws in the model bench's core deck, tt |
+| gain error, untrimmed | 1.41 | 1.41 | 1.71 | % | extracted layout | sim dc |
 | offset, untrimmed, nominal draw | 0 | 0 | 0 | LSB | extracted layout | sim dc |
-| largest distance of eight DC inputs from their best-fit line | 0.40 | 0.40 | 0.58 | LSB | extracted layout | sim dc |
-| model against transistor codes, eight DC inputs | 0 | 0 | 0.61 | LSB rms | model and extracted layout | sim dc |
-| eight samples of a 0.95 MHz sine, 0.96 V peak, from the best-fit ideal codes, tt and ff_hot | 0.51 | 0.51 | 0.61 | LSB | extracted layout | sim sine, `make sine-corners` (1.64 at ss_cold, see Timing) |
-| DNL, worst of 200 mismatch draws, best fit | 0.48 | 0.48 | 0.66 | LSB | model | sim model |
-| INL, worst of 200 mismatch draws, best fit | 0.51 | 0.53 | 0.57 | LSB | model | sim model |
-| draws within 0.6 LSB DNL and 0.8 LSB INL, of 200 | 198 | 200 | | | model | sim model |
-| SNDR, 0.96 V peak at 995.6 kHz, worst of three phases | 60.11 | 60.68 | 60.85 | dB | model | sim model |
-| SFDR, same sine, worst of three phases | 69.6 | 72.6 | 74.2 | dB | model | sim model |
-| ENOB, from the SNDR | 9.69 | 9.79 | 9.82 | bit | model | sim model |
-| INL sigma with CRS over plain switching, same draws | 0.73 | 0.76 | 0.84 | | model | sim model |
-| comparator input-referred noise, worst of 0.5 to 0.6 V, an estimate from .noise | 196 | 224 | 280 | uV rms | schematic | sim comparator_noise |
-| comparator decision time at 1 mV beyond its offset, 0.5 V | | 3.75 | 5.37 (ss, 1.08 V, 85 C) | ns | schematic | comparator_offset, `make crossings` |
-| third harmonic of the sampled sine, switch alone | -75.7 | -73.9 | -72.3 | dBFS | schematic | bootstrap_distortion, `make sine-corners` |
-| total power, reference and controller included | | 72.6 | | uW | extracted layout and routed netlist | sim dc, tt, on the commit that brought the two-step return |
-| capacitor array area, one side, dummy ring and buses included | | 12,628 | | um² | layout | `signoff run signoff/sar_cdac.toml` |
+| largest distance of eight DC inputs from their best-fit line | 0.40 | 0.40 | 0.40 | LSB | extracted layout | sim dc |
+| model against transistor codes, eight DC inputs | 0 | 0 | 0.94 | LSB rms | model and extracted layout | sim dc |
+| eight samples of a 0.95 MHz sine, 0.96 V peak, from the best-fit ideal codes, tt | | 0.44 | | LSB | extracted layout | sim sine |
+| DNL, worst of 200 mismatch draws, best fit | 0.40 | 0.40 | 0.40 | LSB | model | sim model |
+| INL, worst of 200 mismatch draws, best fit | 0.28 | 0.28 | 0.43 | LSB | model | sim model |
+| draws within 0.6 LSB DNL and 0.8 LSB INL, of 200 | 200 | 200 | | | model | sim model |
+| SNDR, 0.96 V peak at 995.6 kHz, worst of three phases | 60.06 | 60.80 | 60.82 | dB | model | sim model |
+| SFDR, same sine, worst of three phases | 69.3 | 73.7 | 73.7 | dB | model | sim model |
+| ENOB, from the SNDR | 9.68 | 9.81 | 9.81 | bit | model | sim model |
+| INL sigma with CRS over plain switching, same draws | 0.63 | 0.63 | 0.79 | | model | sim model |
+| comparator input-referred noise, worst of 0.5 to 0.6 V, an estimate from .noise | 188 | 217 | 276 | uV rms | extracted layout | sim model (its noise deck) |
+| comparator systematic offset, worst of 0.5 to 0.6 V | | 0.012 | 0.012 | mV | extracted layout | `signoff run signoff/sar_comparator.toml` |
+| comparator offset sigma over 30 fixed seeds, 0.5 to 0.6 V | 3.42 | 3.47 | 3.53 | mV | extracted layout | comparator_offset, tt, 30 samples |
+| comparator decision time at 1 mV beyond its offset, 0.5 V | | 4.24 | 6.14 (ss, 1.08 V, 85 C) | ns | extracted layout | comparator_offset, `sweeps/crossings.toml` |
+| third harmonic of the sampled sine, switch alone | | -74.1 | | dBFS | schematic | bootstrap_distortion, tt |
+| total power, reference and controller included | | 73.9 | | uW | extracted layout and routed netlist | sim dc, tt |
+| capacitor array area, one side, dummy ring and buses included | | 13,213 | | um² | layout | `signoff run signoff/sar_cdac.toml` |
+| comparator area, preamp and latch | | 731 | | um² | layout | `signoff run signoff/sar_comparator.toml` |
 
-The whole `.ci/run` on a clean clone of the commit that brought the tracked-sine switch error (26.6 minutes on 8
-cores, SIGNOFF PASS) repeats these runs at the three corners and adds fixed mismatch seeds. On its four dc draws at
-tt the largest distance from the best-fit line was 0.46 LSB, the gain error 1.41 to 1.56 % and the offset -1.5 to
-1.5 LSB. On its model seeds the lowest SNDR was 59.95 dB (ff_hot, seed 1), the lowest draw count 199 of 200 and the
-INL sigma ratio 0.73 to 0.87.
+The sine at ss_cold and ff_hot and the switch's third harmonic there were last run on the 1.6 um array with the
+schematic comparator (`make sine-corners` on the commit that brought the tracked-sine switch error): 1.64 LSB at
+ss_cold (the first conversion after power-up, see Timing) and 0.61 at ff_hot, and -75.7 and -72.3 dBFS.
+
+CI_PARAGRAPH
 
 The power row takes the controller from OpenSTA on its routed netlist with the kit's Liberty as shipped (51.8 uW).
 The same netlist on the kit's transistors in ngspice draws 38.6 uW over eight frames (`make controller-spice`),
@@ -105,16 +108,16 @@ plate. The frame that was interrupted gives no code.
 
 ## Power by block
 
-The figures are at tt, 1.2 V, 27 C, from `sim dc` over eight conversions after reset, on the commit that brought the
-two-step return. The core's figures come from the supply currents of the full transient, with the extracted array,
-and the controller's from OpenSTA on its routed netlist with activity from the same eight frames in Icarus.
+The figures are at tt, 1.2 V, 27 C, from `sim dc` over eight conversions after reset, on the commit that drew the
+comparator and grew the unit. The core's figures come from the supply currents of the full transient, with the
+extracted array and comparator, and the controller's from OpenSTA on its routed netlist with activity from the same eight frames in Icarus.
 
 | block | power (uW) |
 |---|---|
-| core from vdd (comparator, both switches, the drivers' input inverters) | 14.1 |
-| core from vref (the array's drivers) | 6.7 |
+| core from vdd (comparator, both switches, the drivers' input inverters) | 15.1 |
+| core from vref (the array's drivers) | 7.0 |
 | controller, OpenSTA with the Liberty as shipped | 51.8 |
-| total | 72.6 |
+| total | 73.9 |
 
 The controller's own budget is 60 uW. By group it draws 17.2 uW in the step counter and control flip-flops (the
 falling-edge flip-flop of the two-step return among them), 6.0 uW in the decisions, 1.5 uW in the code register,
@@ -124,8 +127,8 @@ and 1.5 uW in port buffers (`make controller-power`).
 ## Power by mode
 
 The core's power in plain mode and in standby comes from one full transient at tt on transistors, with the extracted
-array and the other blocks on the schematic, in `signoff sim signoff/sar_adc.toml mode_power --corner tt --samples 0`
-(`make mode-power`) on the commit that brought that bench. It converts the eight inputs of the dc bench with
+array and comparator and the other blocks on the schematic, in `signoff sim signoff/sar_adc.toml mode_power --corner tt
+--samples 0` (`make mode-power`) on the commit that drew the comparator and grew the unit. It converts the eight inputs of the dc bench with
 crs_en low, from the same power-up state and at the same instants, and then holds en low. The plain-mode codes equal
 those of `sim dc` at tt, and no part is reversed. The standby figures are averaged from 300 to 700 ns after en
 falls, by which time the vdd power changes by less than 0.01 uW in 100 ns. The CRS row is `sim dc` at tt on the same
@@ -133,13 +136,13 @@ tree, which gives the core figures of Power by block again.
 
 | mode | core from vdd (uW) | core from vref (uW) | run |
 |---|---|---|---|
-| CRS (crs_en high), eight DC inputs | 14.1 | 6.7 | sim dc |
-| plain (crs_en low), the same eight inputs | 14.3 | 9.2 | sim mode_power |
-| standby (en low) | 5.1 | 0.0003 | sim mode_power |
+| CRS (crs_en high), eight DC inputs | 15.1 | 7.0 | sim dc |
+| plain (crs_en low), the same eight inputs | 15.3 | 9.5 | sim mode_power |
+| standby (en low) | 5.1 | 0.0002 | sim mode_power |
 
 In plain mode the reference draws 37 % more than with CRS. In standby nearly all of the vdd power flows through the
 bias chains of the two switches, and the drivers draw only leakage from vref. smp and cmp_clk stay low, no dac
-control moves, and each top plate holds within 0.17 mV. The controller's three clock gates stay closed in standby,
+control moves, and each top plate holds within 0.22 mV. The controller's three clock gates stay closed in standby,
 so its decision and code registers are not clocked, but the step counter and the three control flip-flops still see
 every clock edge and hold their state. The controller's standby power has not been measured.
 
@@ -157,22 +160,25 @@ The spectrum is the model's 4096-point coherent sine near Nyquist at tt, the wor
 
 ![Model spectrum of a 995.6 kHz sine at 0.96 V peak](img/model_spectrum.png)
 
-The comparator noise comes from the schematic's .noise deck swept over the common mode at each corner, an estimate
-(`make plot-noise`).
+The comparator noise comes from the extracted comparator's .noise deck swept over the common mode at each corner, an
+estimate (`make plot-noise`).
 
 ![Comparator input-referred noise against common mode at tt, ss_cold and ff_hot](img/comparator_noise_cm.png)
 
-The conversion shows both top plates of the first frame of `sim dc` at tt, with the extracted array, on the commit
-that brought the two-step return (`make plot-conversion DC_RUN=build/two/dc_tt3`). The plates start from the power-up
+The conversion shows both top plates of the first frame of `sim dc` at tt, with the extracted array and comparator,
+on the commit that drew the comparator (`make plot-conversion`). The plates start from the power-up
 state, track the input, and step towards each other while the common mode stays at the input's. At the right, in
 the hold cycle, the C256 parts take each plate about half way back to its sample and the rest of the parts finish the
 return on the falling edge.
 
 ![Top plates of one conversion, extracted array](img/conversion_tt.png)
 
-The array layout of one side, drawn by `layout/sar_cdac.py` (`make layout-image`).
+The array layout of one side, drawn by `layout/sar_cdac.py`, and the comparator, drawn by `layout/sar_comparator.py`
+with the latch on the preamp's top edge (`make layout-image`).
 
 ![Capacitor array layout](img/sar_cdac_layout.png)
+
+![Comparator layout](img/sar_comparator_layout.png)
 
 ## Limits of use
 

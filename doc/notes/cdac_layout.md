@@ -1,8 +1,8 @@
 # Capacitor array layout
 
 `layout/sar_cdac.py` draws one side of the array, and both sides instance the same cell. The 512 units stand on a
-grid of 32 columns and 16 rows, at 3.3 um across and 3.5 um up, inside a ring of 100 dummy units. Each unit is a
-1.6 um MIM on its own Metal5 bottom plate, with one Vmim. A TopMetal1 strap 1.64 um wide runs up each column over the
+grid of 32 columns and 16 rows, at 3.4 um across and 3.6 um up, inside a ring of 100 dummy units. Each unit is a
+1.7 um MIM on its own Metal5 bottom plate, with one Vmim. A TopMetal1 strap 1.74 um wide runs up each column over the
 MIMs into a bus above the last row, which carries the `top` label. Below each column, each part in it has its own
 Metal3 track under the bottom plates, which runs to that part's Metal2 bus below the array. Each unit's bottom plate
 drops to its track through a Via4, a Metal4 pad and a Via3, 0.81 um below its MIM. The ports `top`, `bot0` to `bot42`
@@ -22,17 +22,19 @@ edge.
 
 ## Results
 
-These figures come from the extracted array (Magic, capacitance only) of the committed script.
+These figures come from the extracted array (Magic, capacitance only) of the committed script, with 1.7 um units.
+The unit grew from 1.6 um when the drawn comparator took the top node past its share of the parasitic
+(`doc/notes/comparator_layout.md`). The figures of the sections below come from the 1.6 um array.
 
 | figure | value | run |
 |---|---|---|
-| area, dummies and buses included | 12,628 um² (115.8 by 109.1 um) | `signoff run signoff/sar_cdac.toml` |
-| wiring capacitance, all nets | 1,678 fF | `signoff run signoff/sar_cdac.toml` |
-| top plate to vss | 21.3 fF | extracted netlist |
-| top plate to the bottom plates | 168 fF, about 0.33 fF a unit | extracted netlist |
-| bottom plates to one another | 1,266 fF | extracted netlist |
-| largest DNL of the switching sequence | 0.093 LSB at tt, 0.087 at ss_cold, 0.104 at ff_hot | `signoff run signoff/sar_cdac.toml` |
-| largest part weight error | C256b.7 0.076 units light at tt (0.084 at ff_hot) | `signoff run signoff/sar_cdac.toml` |
+| area, dummies and buses included | 13,213 um² (119.2 by 110.9 um) | `signoff run signoff/sar_cdac.toml` |
+| wiring capacitance, all nets | 1,667 fF | `signoff run signoff/sar_cdac.toml` |
+| top plate to vss | 22.0 fF | extracted netlist (`signoff extract signoff/sar_cdac.toml sar_cdac`) |
+| top plate to the bottom plates | 175 fF, about 0.34 fF a unit | extracted netlist |
+| bottom plates to one another | 1,240 fF | extracted netlist |
+| largest DNL of the switching sequence | 0.086 LSB at tt, 0.079 at ss_cold, 0.094 at ff_hot | `signoff run signoff/sar_cdac.toml` |
+| largest part weight error | 0.070 units at tt, 0.065 at ss_cold, 0.077 at ff_hot | `signoff run signoff/sar_cdac.toml` |
 
 The coupling of the top plate to each unit's own bottom plate adds to that unit's weight and is the same for every
 unit, so it leaves the weights in proportion. The remaining weight errors come from the units at the edges of the

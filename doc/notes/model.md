@@ -56,7 +56,8 @@ have one. `yield_count` counts the CRS draws with |DNL| at most 0.6 LSB and |INL
 `inl_sigma_ratio` is the rms INL with CRS over that with plain switching. `sndr_db` is the worst of a 4096-point
 coherent sine of 0.96 V peak at 995.6 kHz, taken at three start phases on this seed's own weights, with noise on.
 
-At tt, `signoff sim signoff/sar_adc.toml model --corner tt --samples 0 -j 1` gave a yield of 200, a worst DNL of
+At tt, `signoff sim signoff/sar_adc.toml model --corner tt --samples 0 -j 1`, on the commit that brought the
+method (1.6 um units, schematic comparator), gave a yield of 200, a worst DNL of
 0.43 LSB, a worst INL of 0.31 LSB, an rms INL of 0.078 LSB with CRS and 0.122 LSB with plain switching (a ratio of
 0.64), no missing code and transitions to 0.016 LSB, in 225 CPU seconds. On the same draws of that run's parameter
 file, the code density of a 12,288-point ramp with noise on gave a ratio of 0.76 and a worst INL of 0.53 LSB, as CI
