@@ -80,13 +80,19 @@ def switching_code(value, weights_p, weights_n):
     return switching.convert(value / LSB_V, weights_p, weights_n)
 
 
-def test_mismatched_array_follows_the_switching_model():
-    rng = random.Random(11)
+def mismatched(seed):
+    """Weights of both sides with 1 % unit mismatch, and the ideal core's parameters with those weights."""
+    rng = random.Random(seed)
     weights = {side: [units * (1 + 0.01 * rng.gauss(0, 1)) for units in UNITS] for side in "pn"}
     params = ideal_params()
     for side in "pn":
         for index in range(COUNT):
             params[f"g_{side}_{index}"] = weights[side][index] / 512
+    return weights, params
+
+
+def test_mismatched_array_follows_the_switching_model():
+    weights, params = mismatched(11)
     codes = convert(params, differential(RAMP))
 
     compared = 0
@@ -148,12 +154,7 @@ def test_bisection_finds_the_ideal_core_transitions(plain, tmp_path):
 
 
 def test_bisection_finds_a_mismatched_array_transitions(tmp_path):
-    rng = random.Random(12)
-    weights = {side: [units * (1 + 0.01 * rng.gauss(0, 1)) for units in UNITS] for side in "pn"}
-    params = ideal_params()
-    for side in "pn":
-        for index in range(COUNT):
-            params[f"g_{side}_{index}"] = weights[side][index] / 512
+    weights, params = mismatched(12)
     levels, bracket = model_bench.transitions(params, False, tmp_path)
 
     # check each level against the switching model half a bracket either side

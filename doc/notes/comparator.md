@@ -1,6 +1,7 @@
 # Comparator notes
 
-Every figure in these notes comes from the schematic, in the comparator_offset and comparator_noise benches at tt.
+Every figure in these notes comes from the schematic, in the comparator_offset and comparator_noise benches at tt,
+from before the comparator was drawn. The drawn comparator and its figures are in `doc/notes/comparator_layout.md`.
 
 ## Offset search read no input
 
