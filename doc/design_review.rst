@@ -354,10 +354,16 @@ test bug.
    * - fault
      - slip
      - caught by
-   * - ``preamp_short_tail``
+   * - ``latch_narrow_inputs``
+     - The latch's input devices M13 and M14 are drawn and netlisted 0.15 um wide instead of 1 um, so they release set
+       and rst before the preamp has its gain (0.07 at the trip at tt instead of 6.6).
+     - The comparator_noise row on the extracted comparator (35,464 uV at tt and 717 uV at ss_cold in a scratch run,
+       against 450 uV), in ``signoff run signoff/sar_adc.toml``.
+   * - ``preamp_short_tail`` (listed miss)
      - The preamp's tail device is left at the minimum length, 0.13 um instead of 0.5 um, in the schematic and the
-       layout script alike, so the drawn preamp still matches its schematic.
-     - The comparator_noise row on the extracted preamp, in ``signoff run signoff/sar_adc.toml``.
+       layout script alike.
+     - No longer caught: 249, 202 and 327 uV at tt, ss_cold and ff_hot on the extracted comparator against 450 uV. It
+       stays in ``tests/faults`` and in ``signoff/pending``, and is no longer run.
    * - ``preamp_long_output_route``
      - The comparator's layout script takes outp to the latch round the outside of the cell, about 50 um of Metal3
        more than outn.
