@@ -355,10 +355,10 @@ test bug.
      - slip
      - caught by
    * - ``latch_narrow_inputs``
-     - The latch's input devices M13 and M14 are drawn and netlisted 0.15 um wide instead of 1 um, so they release set
-       and rst before the preamp has its gain (0.07 at the trip at tt instead of 6.6).
-     - The comparator_noise row on the extracted comparator (35,464 uV at tt and 717 uV at ss_cold in a scratch run,
-       against 450 uV), in ``signoff run signoff/sar_adc.toml``.
+     - The latch's input devices M13 and M14 are drawn and netlisted 0.3 um wide instead of 1 um, so they release set
+       and rst before the preamp has its full gain (3.6 at the trip at 0.55 V at tt instead of 6.2, 0.09 at ff_hot).
+     - The comparator_noise row on the extracted comparator (478 uV at tt and 34,909 uV at ff_hot in a scratch run of
+       the comparator's configuration, 289 uV at ss_cold, against 450 uV), in ``signoff run signoff/sar_adc.toml``.
    * - ``preamp_short_tail`` (listed miss)
      - The preamp's tail device is left at the minimum length, 0.13 um instead of 0.5 um, in the schematic and the
        layout script alike.

@@ -124,6 +124,8 @@ drawn preamp still matched its schematic. In the first whole CI run with the dra
 81,693 uV at ss_cold, where the latch barely tripped. On the extracted cells, with their extra output capacitance
 and the shields, the shorter tail integrates faster but the latch still trips with gain. The patch stays in
 `tests/faults` as a listed miss in `signoff/pending`. The planted fault is now the latch's input devices drawn
-0.15 um wide instead of 1 um, which release set and rst before the preamp has any gain (0.07 at the trip at tt). In
-scratch runs of the comparator's configuration it gave 35,464 uV at tt and 717 uV at ss_cold, and the ff_hot run
-stopped with a division by zero in the noise deck. The design was not changed to catch it.
+0.3 um wide instead of 1 um, which release set and rst before the preamp has its full gain. The first try drew them
+0.15 um wide: it gave 35,464 uV at tt and 717 uV at ss_cold, but its ff_hot run stopped with a division by zero in the
+noise deck, where the gain at the trip was 0, and the fault check took that run's error as no catch. At 0.3 um,
+scratch runs of the comparator's configuration gave 478 uV at tt, 289 uV at ss_cold and 34,909 uV at ff_hot, with a
+gain at the trip of 3.6, 4.5 and 0.09 at 0.55 V. The design was not changed to catch it.
