@@ -54,7 +54,12 @@ The sine at ss_cold and ff_hot and the switch's third harmonic there were last r
 schematic comparator (`make sine-corners` on the commit that brought the tracked-sine switch error): 1.64 LSB at
 ss_cold (the first conversion after power-up, see Timing) and 0.61 at ff_hot, and -75.7 and -72.3 dBFS.
 
-CI_PARAGRAPH
+The whole `.ci/run` on a clean clone of the commit that planted the narrow latch inputs, with an empty HOME and only
+PATH, HOME and PDK_ROOT set, took 25.1 minutes on 8 cores and 139 CPU minutes (user and system), and ended SIGNOFF
+PASS for sar_adc, sar_cdac and sar_comparator with every planted fault caught. It repeats the runs above at the three
+corners and adds fixed mismatch seeds. On its four dc draws at tt the largest distance from the best-fit line was
+0.46 LSB, the gain error 1.42 to 1.56 % and the offset -0.5 to 0.88 LSB. On its model seeds the lowest SNDR was
+60.03 dB (ff_hot, seed 2), every draw count was 200 of 200 and the INL sigma ratio at most 0.83.
 
 The power row takes the controller from OpenSTA on its routed netlist with the kit's Liberty as shipped (51.8 uW).
 The same netlist on the kit's transistors in ngspice draws 38.6 uW over eight frames (`make controller-spice`),
