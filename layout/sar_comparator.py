@@ -323,7 +323,9 @@ def preamp(layout):
         box("metal4", x - WIRE / 2, clock_pad.cy - 0.19, x + WIRE / 2, clock_top + 0.19)
 
     # integration capacitors above, C1 on outp at the left and C2 on outn at the right, top plates on vss
-    gap = 0.71
+    # Keep the two MIMs 1.5 um apart, because their Metal5 plates reach 0.6 um beyond them and, being wide, need
+    # 0.24 um between them along their whole height (Mn.e).
+    gap = 0.75
     for x, mim_x in ((-riser, -gap - cap_size), (riser, gap)):
         canvas.mim(mim_x, cap_y, cap_size)
         via(x, cap_y - 0.3, "metal3", "metal5")

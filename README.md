@@ -81,7 +81,7 @@ each CI run and are not copied here.
 | array area, dummy ring and buses included | 13,213 um² (119.2 by 110.9 um) | | sar_cdac.area_um2 |
 | array wiring capacitance | 1,667 fF in all, 22.0 fF from the top plate to vss | | sar_cdac.wiring_fF |
 | comparator systematic offset, extracted, worst of 0.5, 0.55 and 0.6 V | 0.012 mV at tt and ss_cold, 0.004 mV at ff_hot | at most 0.5 mV | comparator_offset (`signoff run signoff/sar_comparator.toml`) |
-| comparator offset sigma, extracted, 30 fixed seeds | 3.42, 3.47 and 3.53 mV at 0.5, 0.55 and 0.6 V (over budget at 0.6 V, listed in `signoff/pending`); change over common mode at most 0.42 mV; largest offset 7.34 mV | 3.5 mV; 2 mV | `signoff sim signoff/sar_comparator.toml comparator_offset --corner tt --samples 30` |
+| comparator offset sigma, extracted, 30 fixed seeds | 3.05, 3.12 and 3.19 mV at 0.5, 0.55 and 0.6 V (3.42 to 3.53 mV on the other dies that the same seeds drew on an earlier drawing, see `doc/notes/comparator_layout.md`); change over common mode at most 0.45 mV; largest offset 7.98 mV | 3.5 mV; 2 mV | `signoff sim signoff/sar_comparator.toml comparator_offset --corner tt --samples 30` |
 | comparator decision time at 1 mV beyond its offset, 0.5 V, extracted | 4.24 ns at tt, 5.51 ns at ss_cold, 6.14 ns at ss, 1.08 V, 85 C | at most 8 ns | comparator_offset, `signoff sim sweeps/crossings.toml comparator_offset --corner ss_hot` |
 | comparator input capacitance in reset, power, extracted | 12.5 fF, 10.7 uW at tt | about 10 fF, about 10 uW | comparator_offset, tt |
 | comparator area, preamp and latch | 570 and 161 um² | | `signoff run signoff/sar_comparator.toml` |
@@ -90,7 +90,7 @@ each CI run and are not copied here.
 | bootstrap tracking time constant in the first frame after power-up, power of both switches | 2.95 ns and 8.0 uW at ff_hot, 10.64 ns at ss_cold (over budget, listed in `signoff/pending`) | at most 10 ns; about 8 uW at tt | bootstrap_stress |
 | bootstrap third harmonic, full scale at 0.95 MHz | -74.1 dBFS at tt; -75.7 at ss_cold and -72.3 at ff_hot on the 1.6 um array | at most -70 dBFS | bootstrap_distortion, `make sine-corners` |
 | comparator input pair across a reset in mid-conversion and over the tracking edge after a full-scale conversion, extracted | 1.294 V gate to drain and 1.231 V drain to source at ff_hot; 1.298 V and 1.268 V at ss, 1.32 V, -20 C | at most vdd | reset_stress, tracking_stress |
-| comparator input pair with one input at a rail through 200 ohm, extracted | 1.344 V gate to drain at ff_hot and 1.348 V at ss, 1.32 V, -20 C (missed, three attempts on the schematic); drain to source 1.234 and 1.271 V | at most vdd | a scratch copy of bootstrap_stress that also reads the input pair (`doc/notes/comparator_layout.md`) |
+| comparator input pair with one input at a rail through 200 ohm, extracted | 1.344 V gate to drain at ff_hot and 1.348 V at ss, 1.32 V, -20 C (missed, three attempts on the schematic); drain to source 1.234 and 1.271 V | at most vdd | a scratch copy of bootstrap_stress that also reads the input pair, on the drawing of commit 04202f5 (`doc/notes/comparator_layout.md`) |
 | controller power at tt, routed, eight dc frames | 51.8 uW from OpenSTA with the Liberty as shipped, 40.9 uW from its state-conditioned groups alone, 38.6 uW on the kit's transistors in ngspice | budget 60 uW | `make controller-power`, `make controller-spice` |
 | controller bench around the model, both modes, ramp, random inputs, 96 standby and 96 reset holds | 0 failures in 57,465 codes | 0 | logic |
 | unknown outputs after reset in Icarus, 664 check instants | 0 | 0 | logic |

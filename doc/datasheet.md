@@ -43,7 +43,7 @@ The model rows cover 200 model mismatch draws in each run.
 | INL sigma with CRS over plain switching, same draws | 0.63 | 0.63 | 0.79 | | model | sim model |
 | comparator input-referred noise, worst of 0.5 to 0.6 V, an estimate from .noise | 188 | 217 | 276 | uV rms | extracted layout | sim model (its noise deck) |
 | comparator systematic offset, worst of 0.5 to 0.6 V | | 0.012 | 0.012 | mV | extracted layout | `signoff run signoff/sar_comparator.toml` |
-| comparator offset sigma over 30 fixed seeds, 0.5 to 0.6 V | 3.42 | 3.47 | 3.53 | mV | extracted layout | comparator_offset, tt, 30 samples |
+| comparator offset sigma over 30 fixed seeds, 0.5 to 0.6 V | 3.05 | 3.12 | 3.19 | mV | extracted layout | comparator_offset, tt, 30 samples |
 | comparator decision time at 1 mV beyond its offset, 0.5 V | | 4.24 | 6.14 (ss, 1.08 V, 85 C) | ns | extracted layout | comparator_offset, `sweeps/crossings.toml` |
 | third harmonic of the sampled sine, switch alone | | -74.1 | | dBFS | schematic | bootstrap_distortion, tt |
 | total power, reference and controller included | | 73.9 | | uW | extracted layout and routed netlist | sim dc, tt |

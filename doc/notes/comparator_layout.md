@@ -44,20 +44,21 @@ The figures come from the extracted cells (Magic, capacitance only). The compara
 | area, preamp and latch | 570 and 161 um² (18.2 by 31.3 um, 12.7 by 12.7 um) | | same |
 | systematic offset, worst of 0.5, 0.55 and 0.6 V, nominal draw | 0.012 mV at tt and ss_cold, 0.004 mV at ff_hot (the bisection's step is 0.008 mV) | | comparator_offset |
 | input-referred noise, an estimate from .noise, worst of 0.5 to 0.6 V | 217 uV rms at tt, 188 at ss_cold, 276 at ff_hot, 258 at ss, 1.08 V, 85 C | 224, 196, 280, 267 | comparator_noise in the model bench; `signoff sim sweeps/crossings.toml comparator_noise --corner ss_hot` |
-| preamp gain at the latch trip, 0.5 to 0.6 V, tt | 6.6 to 5.9 | 7.3 to 6.5 | comparator_noise |
+| preamp gain at the latch trip, 0.5 to 0.6 V, tt | 6.7 to 5.9 | 7.3 to 6.5 | comparator_noise |
 | decision time at 1 mV beyond the offset, 0.5 V | 4.24 ns at tt, 5.51 at ss_cold, 6.14 at ss, 1.08 V, 85 C | 3.75, 4.79, 5.37 | comparator_offset; `signoff sim sweeps/crossings.toml comparator_offset --corner ss_hot` |
 | input capacitance in reset, 0.5 V | 12.5 fF | 9.0 fF | comparator_offset, tt |
 | power in conversion | 10.7 uW at tt | 9.6 uW | comparator_offset, tt |
-| offset sigma over 30 fixed seeds at 0.5, 0.55 and 0.6 V | 3.42, 3.47, 3.53 mV | 3.31, 3.36, 3.42 mV | `signoff sim signoff/sar_comparator.toml comparator_offset --corner tt --samples 30` |
-| largest offset and largest change over common mode of those 30 | 7.34 mV, 0.42 mV | 6.89 mV, 0.53 mV | same |
+| offset sigma over 30 fixed seeds at 0.5, 0.55 and 0.6 V | 3.05, 3.12, 3.19 mV | 3.31, 3.36, 3.42 mV | `signoff sim signoff/sar_comparator.toml comparator_offset --corner tt --samples 30` |
+| largest offset and largest change over common mode of those 30 | 7.98 mV, 0.45 mV | 6.89 mV, 0.53 mV | same |
 | input pair, reset in mid-conversion and tracking edge | 1.294 V gate to drain, 1.231 V drain to source at ff_hot; 1.298 and 1.268 V at ss, 1.32 V, -20 C | 1.300 and 1.337 V; 1.299 and 1.342 V | reset_stress, tracking_stress |
-| input pair, one input at a rail through 200 ohm | 1.344 V gate to drain at ff_hot, 1.348 V at ss, 1.32 V, -20 C | 1.350 and 1.349 V | a scratch copy of bootstrap_stress that also reads the input pair (`build/railcmp`, not kept) |
+| input pair, one input at a rail through 200 ohm | 1.344 V gate to drain at ff_hot, 1.348 V at ss, 1.32 V, -20 C | 1.350 and 1.349 V | a scratch copy of bootstrap_stress that also reads the input pair (`build/railcmp`, not kept), on the drawing of commit 04202f5, whose C1 and C2 stood 1.42 um apart |
 
 The schematic figures come from the earlier runs recorded in the comparator notes and the README of the commit before
 the drawing, and the two 30-seed runs are different sets of dies, because the drawn pair draws each finger's mismatch
-apart. The sigma at 0.6 V is 0.03 mV over the 3.5 mV budget, within the 13 % standard error of a 30-sample estimate,
-and stands in `signoff/pending`. The preamp's gain at the trip is about 9 % lower on the extracted cells, which
-refers more of the latch's offset to the input.
+apart. The same 30 seeds on the drawing of commit 04202f5, whose extracted netlist listed its devices in another
+order and so drew other dies, gave 3.42, 3.47 and 3.53 mV. The two sets differ by about the 13 % standard error of a
+30-sample estimate, so the true sigma lies near the 3.5 mV budget rather than well inside it. The preamp's gain at the
+trip is about 9 % lower on the extracted cells, which refers more of the latch's offset to the input.
 
 The planted layout fault `preamp_long_output_route` takes outp to the latch round the outside of the cell, about
 50 um of Metal3 more than outn. In `signoff run signoff/sar_comparator.toml` it gave systematic offsets of 2.2 to
@@ -80,8 +81,10 @@ To keep the clock off the outputs (below), a second cut put the tails outermost 
 side by side in the middle. The outputs then had 7.7 fF between them, and the preamp's gain at the latch trip fell to
 6.1, 5.7 and 5.4 at 0.5, 0.55 and 0.6 V at tt. The 30-seed offset sigma came out at 3.48, 3.55 and 3.62 mV, over the
 3.5 mV budget. The tail went back between the outputs, and the outer output tracks got the vss shields, which screen
-them from the clock bars. The outputs now have 1.9 fF between them and 6.5 fF each to vss, clk couples 0.461 fF to
-each output, the gain at the trip is 6.6, 6.2 and 5.9, and the sigma is 3.42, 3.47 and 3.53 mV.
+them from the clock bars. The outputs then had 1.9 fF between them, the gain at the trip was 6.6, 6.2 and 5.9, and
+the sigma 3.42, 3.47 and 3.53 mV on the same set of dies as the 7.7 fF cut. With C1 and C2 now 1.5 um apart (below)
+the outputs have 1.5 fF between them and 6.5 fF each to vss, clk couples 0.461 fF to each output, and the gain at the
+trip is 6.7, 6.3 and 5.9.
 
 ## Clock coupled unequally to the outputs
 
@@ -102,6 +105,14 @@ now span the fingers only and stand 1 um apart, and the channel is centred on th
 equally far from the gate track beside it. In scratch extractions, moving the gate tracks to Metal3 with the tail
 joined by side risers gave 0.06 fF less, and contacts 0.27 um off the finger centres (which broke the Metal1 spacing)
 0.19 fF less, so neither was kept.
+
+## Integration capacitors too close
+
+The first cut placed C1 and C2 1.42 um apart. A cmim PCell's Metal5 plate reaches 0.6 um beyond its MIM, so the two
+plates stood 0.22 um apart over their whole 7.4 um height. That meets the plain Metal5 space (0.21 um) but not Mn.e,
+which asks 0.24 um beside a line wider than 0.39 um over a run of more than 1 um. The kit's KLayout deck, as
+`signoff run` runs it, reports no error there, so the fault was found by a check outside the project. C1 and C2 now
+stand 1.5 um apart, with 0.3 um between their plates, and the cell keeps its size.
 
 ## Tail halves left open
 
