@@ -23,21 +23,21 @@ transient simulates their extracted netlists.
 Each row of the specification, at tt, ss_cold (ss, 1.08 V, -20 C) and ff_hot (ff, 1.32 V, 85 C) on the nominal
 draw. Transistor figures come from the extracted array and comparator with the switches and drivers on the
 schematic, and model figures from the real-number model with its parameters measured in the same run. Every figure
-comes from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER --samples 0` on the tree of the commit that drew
-the comparator and grew the unit to 1.7 um. The noise comes from the model bench's run of the noise deck at each
-corner.
+comes from the tree of commit 346fb70: the transistor and noise figures from the nominal runs of its clean-clone CI
+run, and the model figures from `signoff sim signoff/sar_adc.toml model --corner CORNER --samples 0`. The noise
+comes from the noise deck at each corner, which the model bench runs too.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
 | conversions of eight DC inputs | 8 | 8 | 8 | at least 8 | dc |
-| comparator noise, an estimate from .noise (uV rms) | 217 | 188 | 276 | at most 450 | comparator_noise |
+| comparator noise, an estimate from .noise (uV rms) | 216 | 188 | 275 | at most 450 | comparator_noise |
 | eight DC inputs from their best-fit line (LSB) | 0.40 | 0.40 | 0.40 | at most 2 | dc |
 | gain error, untrimmed (%) | 1.41 | 1.41 | 1.71 | within 2 | dc |
 | offset, untrimmed (LSB) | 0 | 0 | 0 | within 6 | dc |
 | eight samples of a 0.95 MHz sine from their best-fit codes (LSB) | 0.44 | | | at most 1.5 at tt | sine |
 | model mismatch draws within 0.6 LSB DNL and 0.8 LSB INL, of 200 | 200 | 200 | 200 | at least 196 | model |
-| model SNDR, 0.96 V peak at 995.6 kHz (dB) | 60.80 | 60.82 | 60.06 | at least 57, stretch 59 | model |
-| model INL sigma, CRS over plain switching | 0.63 | 0.68 | 0.79 | stretch at most 0.5 | model |
+| model SNDR, 0.96 V peak at 995.6 kHz (dB) | 60.80 | 60.84 | 60.06 | at least 57, stretch 59 | model |
+| model INL sigma, CRS over plain switching | 0.63 | 0.69 | 0.79 | stretch at most 0.5 | model |
 | total power with reference and controller (uW) | 73.9 | | | at most 120 at tt | dc |
 | model against transistor codes, eight DC inputs (LSB rms) | 0 | 0.61 | 0.94 | at most 1 | dc |
 
@@ -73,8 +73,8 @@ each CI run and are not copied here.
 | top-plate common mode at the 80 decisions of the dc run | spread 2.18 mV at each corner | | dc |
 | CRS reversals in the eight conversions | 76 at each corner | | dc |
 | total power at tt, core from the transient and the routed controller from OpenSTA as shipped | 73.9 uW: 15.1 uW from vdd, 7.0 uW from vref, 51.8 uW controller | at most 120 | dc |
-| model mismatch draws: worst DNL and INL of 200, best fit | 0.40 and 0.28 LSB at tt, 0.40 and 0.43 at ss_cold, 0.40 and 0.34 at ff_hot | 0.6 and 0.8 | model |
-| switch's sampled-error lag at 0.55 V, from the tracked sine | 2.95 ns at tt, 5.07 at ss_cold, 2.37 at ff_hot; fit residual 44 to 89 uV rms | | model |
+| model mismatch draws: worst DNL and INL of 200, best fit | 0.38 and 0.29 LSB at tt, 0.40 and 0.43 at ss_cold, 0.40 and 0.34 at ff_hot | 0.6 and 0.8 | model |
+| switch's sampled-error lag at 0.55 V, from the tracked sine | 2.96 ns at tt, 5.07 at ss_cold, 2.38 at ff_hot; fit residual 41 to 87 uV rms | | model |
 | code at 0 V differential input | 511 | 511 or 512 | zero, tt |
 | top-node parasitic (extracted array and comparator, schematic switch, estimated route) | 1.49 % of Ctot at tt, 1.38 % at ss_cold, 1.59 % at ff_hot | budget 1.5 % at cap_bcs | dac_step |
 | largest DNL of the switching sequence with the weights of the extracted array | 0.086 LSB at tt, 0.079 at ss_cold, 0.094 at ff_hot | at most 0.6 | cdac (`signoff run signoff/sar_cdac.toml`) |
@@ -89,14 +89,14 @@ each CI run and are not copied here.
 | bootstrap device pairs, one input at a rail through 200 ohm | Mbottom_in drain to source 1.346 V at ff_hot and 1.356 V at ss, 1.32 V, -20 C; the switch 1.328 and 1.349 V; missed, three attempts each on the return and the turn-on | at most vdd | bootstrap_stress, bootstrap notes |
 | bootstrap tracking time constant in the first frame after power-up, power of both switches | 2.95 ns and 8.0 uW at ff_hot, 10.64 ns at ss_cold (over budget, listed in `signoff/pending`) | at most 10 ns; about 8 uW at tt | bootstrap_stress |
 | bootstrap third harmonic, full scale at 0.95 MHz | -74.1 dBFS at tt; -75.7 at ss_cold and -72.3 at ff_hot on the 1.6 um array | at most -70 dBFS | bootstrap_distortion, `make sine-corners` |
-| comparator input pair across a reset in mid-conversion and over the tracking edge after a full-scale conversion, extracted | 1.294 V gate to drain and 1.231 V drain to source at ff_hot; 1.298 V and 1.268 V at ss, 1.32 V, -20 C | at most vdd | reset_stress, tracking_stress |
+| comparator input pair across a reset in mid-conversion and over the tracking edge after a full-scale conversion, extracted | 1.294 V gate to drain and 1.237 V drain to source at ff_hot; 1.298 V and 1.273 V at ss, 1.32 V, -20 C | at most vdd | reset_stress, tracking_stress |
 | comparator input pair with one input at a rail through 200 ohm, extracted | 1.344 V gate to drain at ff_hot and 1.348 V at ss, 1.32 V, -20 C (missed, three attempts on the schematic); drain to source 1.234 and 1.271 V | at most vdd | a scratch copy of bootstrap_stress that also reads the input pair, on the drawing of commit 04202f5 (`doc/notes/comparator_layout.md`) |
 | controller power at tt, routed, eight dc frames | 51.8 uW from OpenSTA with the Liberty as shipped, 40.9 uW from its state-conditioned groups alone, 38.6 uW on the kit's transistors in ngspice | budget 60 uW | `make controller-power`, `make controller-spice` |
 | controller bench around the model, both modes, ramp, random inputs, 96 standby and 96 reset holds | 0 failures in 57,465 codes | 0 | logic |
 | unknown outputs after reset in Icarus, 664 check instants | 0 | 0 | logic |
 | routed controller: violations, setup and hold slack with a 5 % derate | 0; 0.242 ns at the slow corner; 0.104 ns at the fast corner | 0; at least 0; at least 0 | flow |
-| CPU time of the full transient of the dc bench | 357 s at tt, 372 s at ss_cold, 372 s at ff_hot, with six benches running at once | at most 20 minutes at ss_cold | dc |
-| CPU time of the model bench | 215 s at tt, 228 s at ss_cold, 311 s at ff_hot, with six benches running at once | | model |
+| CPU time of the full transient of the dc bench | 358 s at tt, 361 s at ss_cold, 352 s at ff_hot, in the CI run | at most 20 minutes at ss_cold | dc |
+| CPU time of the model bench | 191 s at tt, 195 s at ss_cold, 191 s at ff_hot, with eight runs at once | | model |
 
 The rows marked missed and every part not built yet are listed in `signoff/pending` with their reasons.
 `doc/conversion_read.md` reads two conversions step by step, and `doc/notes/crossings.md` holds the runs at the

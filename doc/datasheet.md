@@ -14,7 +14,8 @@ Typical figures are at tt, 1.2 V, 27 C. Minimum and maximum are over the sign-of
 says whether a figure comes from the real-number model, the extracted layout (the capacitor array and the
 comparator extracted, the switches and drivers on the schematic with estimated wire loads) or the schematic, and the
 run column names the run. Runs named `sim` are `signoff sim signoff/sar_adc.toml BENCH --corner CORNER --samples 0`
-on the nominal mismatch draw, made on the tree of the commit that drew the comparator and grew the unit to 1.7 um.
+on the nominal mismatch draw, made on the tree of commit 346fb70, except `sim dc` and `sim sine`, which are the nominal
+runs of the same decks in that commit's clean-clone CI run.
 The model rows cover 200 model mismatch draws in each run.
 
 | parameter | min | typ | max | unit | source | run |
@@ -34,14 +35,14 @@ The model rows cover 200 model mismatch draws in each run.
 | largest distance of eight DC inputs from their best-fit line | 0.40 | 0.40 | 0.40 | LSB | extracted layout | sim dc |
 | model against transistor codes, eight DC inputs | 0 | 0 | 0.94 | LSB rms | model and extracted layout | sim dc |
 | eight samples of a 0.95 MHz sine, 0.96 V peak, from the best-fit ideal codes, tt | | 0.44 | | LSB | extracted layout | sim sine |
-| DNL, worst of 200 mismatch draws, best fit | 0.40 | 0.40 | 0.40 | LSB | model | sim model |
-| INL, worst of 200 mismatch draws, best fit | 0.28 | 0.28 | 0.43 | LSB | model | sim model |
+| DNL, worst of 200 mismatch draws, best fit | 0.38 | 0.38 | 0.40 | LSB | model | sim model |
+| INL, worst of 200 mismatch draws, best fit | 0.29 | 0.29 | 0.43 | LSB | model | sim model |
 | draws within 0.6 LSB DNL and 0.8 LSB INL, of 200 | 200 | 200 | | | model | sim model |
-| SNDR, 0.96 V peak at 995.6 kHz, worst of three phases | 60.06 | 60.80 | 60.82 | dB | model | sim model |
-| SFDR, same sine, worst of three phases | 69.3 | 73.7 | 73.7 | dB | model | sim model |
+| SNDR, 0.96 V peak at 995.6 kHz, worst of three phases | 60.06 | 60.80 | 60.84 | dB | model | sim model |
+| SFDR, same sine, worst of three phases | 69.2 | 73.0 | 73.0 | dB | model | sim model |
 | ENOB, from the SNDR | 9.68 | 9.81 | 9.81 | bit | model | sim model |
 | INL sigma with CRS over plain switching, same draws | 0.63 | 0.63 | 0.79 | | model | sim model |
-| comparator input-referred noise, worst of 0.5 to 0.6 V, an estimate from .noise | 188 | 217 | 276 | uV rms | extracted layout | sim model (its noise deck) |
+| comparator input-referred noise, worst of 0.5 to 0.6 V, an estimate from .noise | 188 | 216 | 275 | uV rms | extracted layout | sim model (its noise deck) |
 | comparator systematic offset, worst of 0.5 to 0.6 V | | 0.012 | 0.012 | mV | extracted layout | `signoff run signoff/sar_comparator.toml` |
 | comparator offset sigma over 30 fixed seeds, 0.5 to 0.6 V | 3.05 | 3.12 | 3.19 | mV | extracted layout | comparator_offset, tt, 30 samples |
 | comparator decision time at 1 mV beyond its offset, 0.5 V | | 4.24 | 6.14 (ss, 1.08 V, 85 C) | ns | extracted layout | comparator_offset, `sweeps/crossings.toml` |
@@ -54,12 +55,12 @@ The sine at ss_cold and ff_hot and the switch's third harmonic there were last r
 schematic comparator (`make sine-corners` on the commit that brought the tracked-sine switch error): 1.64 LSB at
 ss_cold (the first conversion after power-up, see Timing) and 0.61 at ff_hot, and -75.7 and -72.3 dBFS.
 
-The whole `.ci/run` on a clean clone of the commit that planted the narrow latch inputs, with an empty HOME and only
-PATH, HOME and PDK_ROOT set, took 25.1 minutes on 8 cores and 139 CPU minutes (user and system), and ended SIGNOFF
-PASS for sar_adc, sar_cdac and sar_comparator with every planted fault caught. It repeats the runs above at the three
-corners and adds fixed mismatch seeds. On its four dc draws at tt the largest distance from the best-fit line was
-0.46 LSB, the gain error 1.42 to 1.56 % and the offset -0.5 to 0.88 LSB. On its model seeds the lowest SNDR was
-60.03 dB (ff_hot, seed 2), every draw count was 200 of 200 and the INL sigma ratio at most 0.83.
+The whole `.ci/run` on a clean clone of commit 346fb70, with an empty HOME and only PATH, HOME and PDK_ROOT set,
+took 17.1 minutes on 8 cores and 100 CPU minutes (user and system), and ended SIGNOFF PASS for sar_adc, sar_cdac and
+sar_comparator with every planted fault caught. It runs the dc and noise decks above at the three corners and
+the sine at tt, and adds fixed mismatch seeds. On its four dc draws at tt every code lay on the best-fit line (0 LSB), the gain error was
+1.5625 % on each and the offset -1.5 to 2.5 LSB. On its model seeds the lowest SNDR was 59.96 dB (ff_hot, seed 2),
+every draw count was 200 of 200 and the INL sigma ratio at most 0.83.
 
 The power row takes the controller from OpenSTA on its routed netlist with the kit's Liberty as shipped (51.8 uW).
 The same netlist on the kit's transistors in ngspice draws 38.6 uW over eight frames (`make controller-spice`),
@@ -113,8 +114,8 @@ plate. The frame that was interrupted gives no code.
 
 ## Power by block
 
-The figures are at tt, 1.2 V, 27 C, from `sim dc` over eight conversions after reset, on the commit that drew the
-comparator and grew the unit. The core's figures come from the supply currents of the full transient, with the
+The figures are at tt, 1.2 V, 27 C, from `sim dc` over eight conversions after reset, in the CI run of commit
+346fb70. The core's figures come from the supply currents of the full transient, with the
 extracted array and comparator, and the controller's from OpenSTA on its routed netlist with activity from the same eight frames in Icarus.
 
 | block | power (uW) |
@@ -133,7 +134,7 @@ and 1.5 uW in port buffers (`make controller-power`).
 
 The core's power in plain mode and in standby comes from one full transient at tt on transistors, with the extracted
 array and comparator and the other blocks on the schematic, in `signoff sim signoff/sar_adc.toml mode_power --corner tt
---samples 0` (`make mode-power`) on the commit that drew the comparator and grew the unit. It converts the eight inputs of the dc bench with
+--samples 0` (`make mode-power`) on commit 346fb70. It converts the eight inputs of the dc bench with
 crs_en low, from the same power-up state and at the same instants, and then holds en low. The plain-mode codes equal
 those of `sim dc` at tt, and no part is reversed. The standby figures are averaged from 300 to 700 ns after en
 falls, by which time the vdd power changes by less than 0.01 uW in 100 ns. The CRS row is `sim dc` at tt on the same

@@ -36,21 +36,22 @@ and rst cross the axis on Metal2. q and qb reach the top edge on Metal3 risers o
 ## Results
 
 The figures come from the extracted cells (Magic, capacitance only). The comparator's figures come from
-`signoff run signoff/sar_comparator.toml`, which ends SIGNOFF PASS, unless the row names another run.
+`signoff run signoff/sar_comparator.toml` in the clean-clone CI run of commit 346fb70, which ends SIGNOFF PASS, and
+the outside runs from the same tree, unless the row names another run.
 
 | figure | extracted | schematic | run |
 |---|---|---|---|
 | DRC errors, LVS | 0, match | | `signoff run signoff/sar_comparator.toml` |
 | area, preamp and latch | 570 and 161 um² (18.2 by 31.3 um, 12.7 by 12.7 um) | | same |
 | systematic offset, worst of 0.5, 0.55 and 0.6 V, nominal draw | 0.012 mV at tt and ss_cold, 0.004 mV at ff_hot (the bisection's step is 0.008 mV) | | comparator_offset |
-| input-referred noise, an estimate from .noise, worst of 0.5 to 0.6 V | 217 uV rms at tt, 188 at ss_cold, 276 at ff_hot, 258 at ss, 1.08 V, 85 C | 224, 196, 280, 267 | comparator_noise in the model bench; `signoff sim sweeps/crossings.toml comparator_noise --corner ss_hot` |
+| input-referred noise, an estimate from .noise, worst of 0.5 to 0.6 V | 216 uV rms at tt, 188 at ss_cold, 275 at ff_hot, 258 at ss, 1.08 V, 85 C | 224, 196, 280, 267 | comparator_noise in the model bench; `signoff sim sweeps/crossings.toml comparator_noise --corner ss_hot` |
 | preamp gain at the latch trip, 0.5 to 0.6 V, tt | 6.7 to 5.9 | 7.3 to 6.5 | comparator_noise |
 | decision time at 1 mV beyond the offset, 0.5 V | 4.24 ns at tt, 5.51 at ss_cold, 6.14 at ss, 1.08 V, 85 C | 3.75, 4.79, 5.37 | comparator_offset; `signoff sim sweeps/crossings.toml comparator_offset --corner ss_hot` |
 | input capacitance in reset, 0.5 V | 12.5 fF | 9.0 fF | comparator_offset, tt |
 | power in conversion | 10.7 uW at tt | 9.6 uW | comparator_offset, tt |
 | offset sigma over 30 fixed seeds at 0.5, 0.55 and 0.6 V | 3.05, 3.12, 3.19 mV | 3.31, 3.36, 3.42 mV | `signoff sim signoff/sar_comparator.toml comparator_offset --corner tt --samples 30` |
 | largest offset and largest change over common mode of those 30 | 7.98 mV, 0.45 mV | 6.89 mV, 0.53 mV | same |
-| input pair, reset in mid-conversion and tracking edge | 1.294 V gate to drain, 1.231 V drain to source at ff_hot; 1.298 and 1.268 V at ss, 1.32 V, -20 C | 1.300 and 1.337 V; 1.299 and 1.342 V | reset_stress, tracking_stress |
+| input pair, reset in mid-conversion and tracking edge | 1.294 V gate to drain, 1.237 V drain to source at ff_hot; 1.298 and 1.273 V at ss, 1.32 V, -20 C | 1.300 and 1.337 V; 1.299 and 1.342 V | reset_stress, tracking_stress |
 | input pair, one input at a rail through 200 ohm | 1.344 V gate to drain at ff_hot, 1.348 V at ss, 1.32 V, -20 C | 1.350 and 1.349 V | a scratch copy of bootstrap_stress that also reads the input pair (`build/railcmp`, not kept), on the drawing of commit 04202f5, whose C1 and C2 stood 1.42 um apart |
 
 The schematic figures come from the earlier runs recorded in the comparator notes and the README of the commit before
