@@ -62,8 +62,9 @@ make test
 
 `doc/datasheet.md` holds the key parameters, pins, timing, modes, power by block and by mode and the main curves.
 The table below adds the figures that the design was judged on beyond the specification's rows. Unless a row names
-another run, a figure comes from the same runs as the table above. The fixed-seed mismatch draws are printed by
-each CI run and are not copied here.
+another run, a figure comes from the tree of commit 346fb70: from its CI run where CI runs the bench, and otherwise
+from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER --samples 0` (ss, 1.32 V, -20 C is ss_cold with
+`--at vdd=1.32`). The fixed-seed mismatch draws are printed by each CI run and are not copied here.
 
 | figure | value | limit | run |
 |---|---|---|---|

@@ -57,10 +57,10 @@ ss_cold (the first conversion after power-up, see Timing) and 0.61 at ff_hot, an
 
 The whole `.ci/run` on a clean clone of commit 346fb70, with an empty HOME and only PATH, HOME and PDK_ROOT set,
 took 17.1 minutes on 8 cores and 100 CPU minutes (user and system), and ended SIGNOFF PASS for sar_adc, sar_cdac and
-sar_comparator with every planted fault caught. It runs the dc and noise decks above at the three corners and
-the sine at tt, and adds fixed mismatch seeds. On its four dc draws at tt every code lay on the best-fit line (0 LSB), the gain error was
-1.5625 % on each and the offset -1.5 to 2.5 LSB. On its model seeds the lowest SNDR was 59.96 dB (ff_hot, seed 2),
-every draw count was 200 of 200 and the INL sigma ratio at most 0.83.
+sar_comparator with every planted fault caught. It runs the dc and noise decks above at the three corners and the
+sine at tt, and adds fixed mismatch seeds. On its four dc draws at tt every code lay on the best-fit line (0 LSB),
+the gain error was 1.5625 % on each and the offset -1.5 to 2.5 LSB. On its model seeds the lowest SNDR was 59.96 dB
+(ff_hot, seed 2), every draw count was 200 of 200 and the INL sigma ratio at most 0.83.
 
 The power row takes the controller from OpenSTA on its routed netlist with the kit's Liberty as shipped (51.8 uW).
 The same netlist on the kit's transistors in ngspice draws 38.6 uW over eight frames (`make controller-spice`),
